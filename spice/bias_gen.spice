@@ -1,0 +1,76 @@
+* jerwin bias generator
+
+.subckt bias_gen vdd vss v_fb v_ref v_pcas v_tail v_thr v_dac
+
+* master diode on the ibias pin
+* Every pmos current source is built of this w=4 l=8 unit, 5 nA at 20 nA
+* of ibias. A narrower device would carry several times its share, because
+* narrow devices have the lower threshold here.
+xp0_0 v_fb v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp0_1 v_fb v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp0_2 v_fb v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp0_3 v_fb v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* tail line, 20 nA into two tail units
+xp1_0 v_tail v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1_1 v_tail v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1_2 v_tail v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp1_3 v_tail v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn1_0 v_tail v_tail vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1_1 v_tail v_tail vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* threshold line, 10 nA into ten 1 nA units
+xp2_0 v_thr v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2_1 v_thr v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2_0 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_1 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_2 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_3 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_4 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_5 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_6 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_7 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_8 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_9 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* dac line, 5 nA into thirteen dac units, an lsb of 0.385 nA
+xp3 v_dac v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn3_0 v_dac v_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_1 v_dac v_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_2 v_dac v_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_3 v_dac v_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_4 v_dac v_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_5 v_dac v_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_6 v_dac v_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_7 v_dac v_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_8 v_dac v_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_9 v_dac v_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_10 v_dac v_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_11 v_dac v_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn3_12 v_dac v_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cascode line
+* A long narrow diode sits about 0.2 V below the mirror's own vgs, which
+* leaves both mirror devices in saturation down to 1.62 V.
+xn4 v_pcas v_tail vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp4 v_pcas v_pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* reference diode on the iref pin, twin of every cell's sink
+* Six in series make one strong-inversion device of 120 um2 and w/l 1/120.
+xr1 v_ref v_ref n_r1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr2 n_r1 v_ref n_r2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr3 n_r2 v_ref n_r3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr4 n_r3 v_ref n_r4 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr5 n_r4 v_ref n_r5 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr6 n_r5 v_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bypass
+* The pmos lines are held to vdd, so their gates follow fast supply ripple.
+xc1 v_fb vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2 v_pcas vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc3 v_tail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc4 v_thr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc5 v_dac vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc6 v_ref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+.ends bias_gen

@@ -1,0 +1,60 @@
+* jerwin winner-take-all core, the drawn part of the network
+
+.include wta_cell.spice
+.include input_mirror.spice
+
+.subckt wta_core vdd vss in0 in1 in2 in3 in4 in5 in6 in7 v_i0 v_i1 v_i2 v_i3
++ v_i4 v_i5 v_i6 v_i7 cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 cmp7 fb_n0 fb_n1
++ fb_n2 fb_n3 fb_n4 fb_n5 fb_n6 fb_n7 iwin v_fb v_pcas v_tail v_ref cal
++ wta_rst
+
+* cells
+xcell0 vdd vss v_i0 v_c cmp0 iwin v_fb fb_n0 wta_cell
+xcell1 vdd vss v_i1 v_c cmp1 iwin v_fb fb_n1 wta_cell
+xcell2 vdd vss v_i2 v_c cmp2 iwin v_fb fb_n2 wta_cell
+xcell3 vdd vss v_i3 v_c cmp3 iwin v_fb fb_n3 wta_cell
+xcell4 vdd vss v_i4 v_c cmp4 iwin v_fb fb_n4 wta_cell
+xcell5 vdd vss v_i5 v_c cmp5 iwin v_fb fb_n5 wta_cell
+xcell6 vdd vss v_i6 v_c cmp6 iwin v_fb fb_n6 wta_cell
+xcell7 vdd vss v_i7 v_c cmp7 iwin v_fb fb_n7 wta_cell
+
+* input mirrors
+xmirror0 vdd vss in0 v_i0 v_pcas v_ref cal cal_n input_mirror
+xmirror1 vdd vss in1 v_i1 v_pcas v_ref cal cal_n input_mirror
+xmirror2 vdd vss in2 v_i2 v_pcas v_ref cal cal_n input_mirror
+xmirror3 vdd vss in3 v_i3 v_pcas v_ref cal cal_n input_mirror
+xmirror4 vdd vss in4 v_i4 v_pcas v_ref cal cal_n input_mirror
+xmirror5 vdd vss in5 v_i5 v_pcas v_ref cal cal_n input_mirror
+xmirror6 vdd vss in6 v_i6 v_pcas v_ref cal cal_n input_mirror
+xmirror7 vdd vss in7 v_i7 v_pcas v_ref cal cal_n input_mirror
+
+* tail, 10 nA, off while wta_rst is high
+xt1 v_c wta_rst_n n_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xt2 n_tail v_tail vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* mode inverters
+xi1p cal_n cal vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi1n cal_n cal vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xi2p wta_rst_n wta_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xi2n wta_rst_n wta_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* end dummies of the m1 and mirror rows
+xd1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xd4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* wire estimates
+* v_c runs the length of the array, 20 fF; each v_i stays local, 3 fF.
+xcw_c v_c vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xcw_i0 v_i0 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+xcw_i1 v_i1 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+xcw_i2 v_i2 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+xcw_i3 v_i3 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+xcw_i4 v_i4 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+xcw_i5 v_i5 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+xcw_i6 v_i6 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+xcw_i7 v_i7 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
+xcw_win iwin vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+.ends wta_core
