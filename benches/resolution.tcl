@@ -308,6 +308,23 @@ for {set cell 0} {$cell < 8} {incr cell} {
 }
 set wrong [measure::pattern_errors $time $flag_waves $level $samples]
 
+# worst code step against the cell's mean lsb, carries included
+set worst_step 0.0
+foreach cell_weights $weights {
+    set lsb [expr {[tcl::mathop::+ {*}$cell_weights] / 15.0}]
+    set previous 0.0
+    for {set code 1} {$code < 16} {incr code} {
+        set total 0.0
+        foreach bit {0 1 2 3} {
+            if {$code >> $bit & 1} {
+                set total [expr {$total + [lindex $cell_weights $bit]}]
+            }
+        }
+        set worst_step [expr {max($worst_step, abs($total - $previous - $lsb) / $lsb)}]
+        set previous $total
+    }
+}
+
 # report
 puts "cell  offset %  weights %                    sink %  code  trimmed %"
 for {set cell 0} {$cell < 8} {incr cell} {
@@ -315,6 +332,7 @@ for {set cell 0} {$cell < 8} {incr cell} {
     puts [format "%-5d %8.2f  %-28s %6.2f  %4d  %8.2f" $cell [lindex $raw $cell] $cell_weights \
         [lindex $sinks $cell] [lindex $codes $cell] [lindex $trimmed $cell]]
 }
+puts [format "worst code step error %.3f lsb" $worst_step]
 puts [format "two-flag band %.2f %%, calibration done %d, range error %d, stall error %d" \
     $band [dict get $result done] [dict get $result range_err] [dict get $result stall_err]]
 

@@ -1,0 +1,39 @@
+jerwin ripple: square supply ripple with the challengers 2% below the winner
+.include spice/jerwin.spice
+.include benches/fixture.spice
+
+.param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=0
+
+* settle to 50 us, reference to 70 us, then ripple about vdd for 20 periods or 20 us
+.param ripple_start=70u
+.param ripple_time={max(20u, 20 / ripple_hz)}
+.csparam tstop={ripple_start + ripple_time + 1u}
+.csparam tmax={1 / (50 * ripple_hz)}
+
+vsup vdd_s 0 pulse({vdd - ripple_vpp / 2} {vdd + ripple_vpp / 2} {ripple_start} 1n 1n {0.5 / ripple_hz - 1n} {1 / ripple_hz})
+
+vhyst d_hyst_en 0 0
+vcal d_cal 0 0
+vrst d_wta_rst 0 0
+vthr d_thr_low 0 0
+
+iin3 in3 0 20n
+iin0 in0 0 19.6n
+iin1 in1 0 19.6n
+iin2 in2 0 19.6n
+iin4 in4 0 19.6n
+iin5 in5 0 19.6n
+iin6 in6 0 19.6n
+iin7 in7 0 19.6n
+
+.control
+set num_threads=1
+save v(flag0) v(flag1) v(flag2) v(flag3) v(flag4) v(flag5) v(flag6) v(flag7)
+save @m.xdut.xcore.xcell3.xm2.msky130_fd_pr__nfet_01v8[id]
+tran $&tmax $&tstop 0 $&tmax
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata ripple.txt v(flag0) v(flag1) v(flag2) v(flag3) v(flag4) v(flag5) v(flag6) v(flag7) @m.xdut.xcore.xcell3.xm2.msky130_fd_pr__nfet_01v8[id]
+.endc
+.end

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan, and a second reading of the plan added three
+cases. Each row gives the failing case, its severity, the fix or the reason
+for none, and the test or run that covers it. A row whose cover is not built
+yet names it and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - During calibration a cell raised one LSB hands the lead to a
+       neighbour 0.3 nA stronger, whose v_i needs about 125 us to climb from
+       the loser level. The flags sampled 100 us later still show the old
+       winner, which is raised again until range_err.
+     - serious
+     - The network is held in reset (tail off) while clk is low and decides
+       while clk is high (wta_rst = cal & ~clk in jerwin_cal), and C(v_i)
+       is kept under 30 fF.
+     - Not built yet: a transistor bench at ss_cold that raises one code
+       against a neighbour 0.25 LSB below and reads the flags 100 us later,
+       and the full transistor calibration at typical.
+   * - 2
+     - Flags sampled on both clock edges make each raise use the sample from
+       before the previous change, so every winner is raised twice.
+     - serious
+     - The rising edge decides straight from the falling-edge register.
+     - tests/test_cal.tcl (trace cases on jerwin_cal alone, and the static
+       model runs whose clock counts were worked out by hand). The
+       self-checking logic bench is not built yet.
+   * - 3
+     - A reference sink added to a live pin gives the cell with the largest
+       sensor current several LSB too many.
+     - serious
+     - cal is a changeover. The mirror diode takes only its reference sink,
+       and the pin is parked on a dummy PMOS diode.
+     - function bench, calibration phase: in3 carries 30 nA and the others
+       10 nA while cal is high, and cell 5, one code lighter than the rest,
+       must win.
+   * - 4
+     - cal falls and hyst_en rises on the same edge, so the last calibration
+       winner is locked in against a stronger sensor.
+     - moderate
+     - hyst_en follows hyst_req only from the clock after cal falls.
+     - tests/test_cal.tcl (hyst_en timing). The logic bench and a function
+       bench sequence driven by the logic are not built yet.
+   * - 5
+     - The offset sweep has no crossing for the present winner or for a cell
+       beyond a short span, and a failed measure keeps the previous cell's
+       value.
+     - moderate
+     - Sweeps run from -35% to +35%, the winner's offset is 0, and a missing
+       crossing or failed measure fails the run.
+     - tests/test_measure.tcl (switch_point on a cell that wins at nominal,
+       beyond the span at either end, and a NaN or missing column), and the
+       resolution bench, which finds each crossing again in Tcl.
+   * - 6
+     - DAC weight errors budgeted but left out of the sum give 5.2% against
+       the 4% row, because the model used the nominal LSB.
+     - serious
+     - Each sample's run measures every cell's DAC weights at DC (codes 1,
+       2, 4 and 8) and feeds them to the calibration model.
+     - resolution rows at all three corners.
+   * - 7
+     - Three or more tied cells share the tail below the I_b/3 threshold, so
+       no flag rises and the calibration never ends.
+     - serious
+     - A flagless clock raises nothing and sets thr_low for the next
+       decision. Four flagless clocks raise stall_err.
+     - tests/test_cal.tcl (all cells nominal, stall trace). The full
+       transistor calibration with nominal devices is not built yet.
+   * - 8
+     - Selection time at ss_cold recomputed at 15 to 18 us against 20 us.
+     - moderate
+     - The comparator takes a 3x copy against a 10 nA sink, C(v_i) stays
+       under 30 fF, and the mirror uses pfet_01v8.
+     - selection.time_us at every corner.
+   * - 9
+     - iwin sums all cells' copies, and the tail fixes that sum, so a ripple
+       figure taken from iwin cannot see the winner lose current to a
+       challenger 2% below.
+     - serious
+     - The ripple figure is the winning cell's own M2 current, averaged over
+       each ripple period, against its average before the ripple.
+     - ripple.iwin_dev_pct at every corner, both frequencies.
+   * - 10
+     - Sweeps from 0 to +35% record the natural winner's switch point as 0,
+       so its DAC weights come out short by its lead.
+     - serious
+     - Sweeps are signed, from -35% to +35%, and each weight is the signed
+       switch point at its code less the one at code 0.
+     - resolution bench; tests/test_measure.tcl (switch_point with a
+       negative result).
+   * - 11
+     - A DAC step error of 0.25 LSB sigma, which the loop cannot undo, breaks
+       the 4% lead and the 3% residual in a run of 240 cells.
+     - serious
+     - Each DAC bit is built of repeated 2 um by 20 um units of 40 um2, so
+       every step, the 3-to-4 and 7-to-8 carries included, has a sigma near
+       0.05 LSB. The worst step of each sample is printed by the resolution
+       bench and adds to the lead budget.
+     - resolution bench (worst code step in its log, lead_trim_pct).

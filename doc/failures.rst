@@ -1,0 +1,62 @@
+Design failures
+===============
+
+Each entry gives what was seen, the cause and the fix. All were met at the
+typical corner on the schematic.
+
+Reference line at 0 V
+---------------------
+
+The calibration reference line sat at 0 V in the first operating point. The
+iref pin and the reference diode were separate ports of bias_gen, and nothing
+joined them. The diode now sits on the iref pin itself, as the master PMOS
+diode sits on ibias.
+
+Reference sink without a model
+------------------------------
+
+A 0.5 um by 60 um NMOS found no model bin, because the kit bins nfet_01v8 up
+to a length of 20 um. Each reference sink and its diode twin is now six
+devices of 1 um by 20 um in series, 120 um2 in all.
+
+DAC weights not binary
+----------------------
+
+With bit k drawn as one device of 2^k unit widths, bit 3 weighed ten times
+bit 0 instead of eight, because narrow NMOS devices carry less current per
+width here. Every bit is now built of repeated 2 um by 20 um units, and the
+DAC diode of the same units.
+
+LSB 40% high
+------------
+
+The DAC line was first fed by five master devices in series, meant to carry a
+fifth of 20 nA. They carried 5.6 nA instead of 4 nA, because the series stack
+does not scale as one device five times as long in these models. The line is
+now fed by one 5 nA master unit into a diode of thirteen DAC units, for an
+LSB of 0.385 nA (1.9% of 20 nA).
+
+Holder kept the flag against a 50% lead
+---------------------------------------
+
+With hysteresis on, a holder at 20 nA kept its flag against a challenger at
+30 nA. The feedback source, 1 um by 8 um against the 4 um by 8 um master,
+carried 15.8 nA instead of 5 nA, because narrow PMOS devices have the lower
+threshold. Every PMOS current source is now made of the master's own
+4 um by 8 um unit, so the feedback source is one unit of four.
+
+Relaxation oscillation at a change of winner
+--------------------------------------------
+
+With hysteresis on, a new winner's flag toggled at about 12 us. The feedback
+source drain floated up to vdd while its switch was open, and the charge it
+held kicked the new winner's v_i as the switch closed. v_i overshot, M2 sent
+a microampere spike into v_c, which has about 1 pF of M1 gates, the winner
+collapsed, and the cycle repeated through the hysteresis loop. The feedback
+current is now steered to vss while the cell does not hold the flag, so its
+drain stays near the v_i level.
+
+Note that the winner's pair of poles on v_i and v_c stays lightly damped,
+because C(v_c) is about forty times C(v_i). The steered source removes the
+kick that sustained the oscillation, and the selection and ripple benches
+watch for chatter.
