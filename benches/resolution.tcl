@@ -69,7 +69,7 @@ proc netlist {} {
         lappend text [pwl_source $cell]
     }
 
-    # bench copies of the reference sinks, drains held at the pin level
+    # bench copies of the reference sinks, drains held at the mirror diode level
     lappend text "vhold hold 0 0.8"
     for {set cell 0} {$cell < 8} {incr cell} {
         lappend text "vsink$cell hold sink$cell 0"
@@ -178,8 +178,8 @@ proc same_sample_check {run} {
 }
 
 # step 1: offsets from full sweeps at code 0
-# step 2: the reference sink copies at the pin level
-set control "op\nlet vpin = v(in0)\nalter vhold dc = \$&vpin\nop\n"
+# step 2: the reference sink copies at the mirror diode level
+set control "op\nlet vpin = v(xdut.xcore.xmirror0.g)\nalter vhold dc = \$&vpin\nop\n"
 for {set cell 0} {$cell < 8} {incr cell} {
     append control "print i(vsink$cell)\n"
 }

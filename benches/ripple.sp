@@ -4,13 +4,17 @@ jerwin ripple: square supply ripple with the challengers 2% below the winner
 
 .param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=0
 
-* settle to 50 us, reference to 70 us, then ripple about vdd for 20 periods or 20 us
+* settle to 50 us, reference to 70 us, then ripple for 20 periods or 20 us
 .param ripple_start=70u
 .param ripple_time={max(20u, 20 / ripple_hz)}
 .csparam tstop={ripple_start + ripple_time + 1u}
 .csparam tmax={1 / (50 * ripple_hz)}
 
-vsup vdd_s 0 pulse({vdd - ripple_vpp / 2} {vdd + ripple_vpp / 2} {ripple_start} 1n 1n {0.5 / ripple_hz - 1n} {1 / ripple_hz})
+* supply: vdd, then a square wave about vdd whose mean stays vdd, so that
+* the start of the ripple is no step of the mean supply
+vsup vdd_s n_ripple {vdd}
+vripple_start n_ripple n_ripple_b pulse(0 {ripple_vpp / 2} {ripple_start} 1n 1n 1 2)
+vripple n_ripple_b 0 pulse(0 {-ripple_vpp} {ripple_start + 0.5 / ripple_hz} 1n 1n {0.5 / ripple_hz - 1n} {1 / ripple_hz})
 
 vhyst d_hyst_en 0 0
 vcal d_cal 0 0

@@ -60,3 +60,14 @@ Note that the winner's pair of poles on v_i and v_c stays lightly damped,
 because C(v_c) is about forty times C(v_i). The steered source removes the
 kick that sustained the oscillation, and the selection and ripple benches
 watch for chatter.
+
+Mirror current moved 29% under supply ripple
+--------------------------------------------
+
+A 50 mV supply step moved every input mirror's current by 29%, and the
+winner's current averaged per ripple period moved by 480% at 1 MHz, with
+flag glitches. The sensor pin, with its 200 fF to ground, sat on the mirror
+diode's gate node, so that node could not follow vdd through the mirror's
+own gate capacitance. An NMOS common-gate device from a new ground-referred
+line, v_ncas, now sits between the pin and the mirror. The pin rests near
+0.42 V and the mirror gate carries only its own capacitance to vdd.

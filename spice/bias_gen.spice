@@ -1,6 +1,6 @@
 * jerwin bias generator
 
-.subckt bias_gen vdd vss v_fb v_ref v_pcas v_tail v_thr v_dac
+.subckt bias_gen vdd vss v_fb v_ref v_pcas v_ncas v_tail v_thr v_dac
 
 * master diode on the ibias pin
 * Every pmos current source is built of this w=4 l=8 unit, 5 nA at 20 nA
@@ -55,6 +55,15 @@ xn3_12 v_dac v_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4
 xn4 v_pcas v_tail vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp4 v_pcas v_pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* input cascode line, two nmos diodes in series on 20 nA
+* The pins then sit one vgs below, near 0.5 V, well below the mirror diodes.
+xp5_0 v_ncas v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp5_1 v_ncas v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp5_2 v_ncas v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp5_3 v_ncas v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn5_0 v_ncas v_ncas n_ncas vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn5_1 n_ncas n_ncas vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 * reference diode on the iref pin, twin of every cell's sink
 * Six in series make one strong-inversion device of 120 um2 and w/l 1/120.
 xr1 v_ref v_ref n_r1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -72,5 +81,6 @@ xc3 v_tail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xc4 v_thr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xc5 v_dac vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xc6 v_ref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc7 v_ncas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 .ends bias_gen

@@ -5,7 +5,7 @@
 
 .subckt wta_core vdd vss in0 in1 in2 in3 in4 in5 in6 in7 v_i0 v_i1 v_i2 v_i3
 + v_i4 v_i5 v_i6 v_i7 cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 cmp7 fb_n0 fb_n1
-+ fb_n2 fb_n3 fb_n4 fb_n5 fb_n6 fb_n7 iwin v_fb v_pcas v_tail v_ref cal
++ fb_n2 fb_n3 fb_n4 fb_n5 fb_n6 fb_n7 iwin v_fb v_pcas v_ncas v_tail v_ref cal
 + wta_rst
 
 * cells
@@ -19,14 +19,14 @@ xcell6 vdd vss v_i6 v_c cmp6 iwin v_fb fb_n6 wta_cell
 xcell7 vdd vss v_i7 v_c cmp7 iwin v_fb fb_n7 wta_cell
 
 * input mirrors
-xmirror0 vdd vss in0 v_i0 v_pcas v_ref cal cal_n input_mirror
-xmirror1 vdd vss in1 v_i1 v_pcas v_ref cal cal_n input_mirror
-xmirror2 vdd vss in2 v_i2 v_pcas v_ref cal cal_n input_mirror
-xmirror3 vdd vss in3 v_i3 v_pcas v_ref cal cal_n input_mirror
-xmirror4 vdd vss in4 v_i4 v_pcas v_ref cal cal_n input_mirror
-xmirror5 vdd vss in5 v_i5 v_pcas v_ref cal cal_n input_mirror
-xmirror6 vdd vss in6 v_i6 v_pcas v_ref cal cal_n input_mirror
-xmirror7 vdd vss in7 v_i7 v_pcas v_ref cal cal_n input_mirror
+xmirror0 vdd vss in0 v_i0 v_pcas v_ncas v_ref cal cal_n input_mirror
+xmirror1 vdd vss in1 v_i1 v_pcas v_ncas v_ref cal cal_n input_mirror
+xmirror2 vdd vss in2 v_i2 v_pcas v_ncas v_ref cal cal_n input_mirror
+xmirror3 vdd vss in3 v_i3 v_pcas v_ncas v_ref cal cal_n input_mirror
+xmirror4 vdd vss in4 v_i4 v_pcas v_ncas v_ref cal cal_n input_mirror
+xmirror5 vdd vss in5 v_i5 v_pcas v_ncas v_ref cal cal_n input_mirror
+xmirror6 vdd vss in6 v_i6 v_pcas v_ncas v_ref cal cal_n input_mirror
+xmirror7 vdd vss in7 v_i7 v_pcas v_ncas v_ref cal cal_n input_mirror
 
 * tail, 10 nA, off while wta_rst is high
 xt1 v_c wta_rst_n n_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
