@@ -9,15 +9,13 @@ set dir $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 set level [expr {$vdd / 2.0}]
 set nominal 20e-9
-set codes_step {0 1 2 4 8}
 
-# sweeps: 0.5% steps over the span, then 0.025% steps across the crossing
+# switch points by bisection to 20 pA (0.1%), over -35% to +35% at code 0
+# and over 0.5 nA either side of the expected point otherwise
 set span 0.35
-set coarse_step 0.1e-9
-set fine_half 0.1e-9
-set fine_step 0.005e-9
+set tolerance 20e-12
 set lsb_nominal 0.385e-9
-set window_half 1e-9
+set window_half 0.5e-9
 
 # placement transient: 4% lead, one cell a window
 set lead 0.04
@@ -83,76 +81,87 @@ proc netlist {} {
     return [join $text \n]
 }
 
-proc run_deck {name control} {
-    global dir
-    set deck [file join $dir $name.sp]
+# One ngspice session a run, driven through a pipe. Every operating point
+# of the run sees the same mismatch draw, and each bisection step costs one
+# operating point. ngspice's dc sweeps stall on this netlist in the kit's
+# hspice-compatible mode, where every point needs gmin stepping.
+proc session_open {} {
+    global dir spice
+    set deck [file join $dir session.sp]
     set handle [open $deck w]
     puts $handle [netlist]
-    puts $handle ".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=12"
-    puts $handle $control
-    puts $handle ".endc\n.end"
+    puts $handle ".end"
     close $handle
-    set log [file join $dir $name.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-        error "ngspice failed on $name: $message"
+    set spice [open "|sh -c [list "cd '$dir' && exec ngspice -p session.sp"] 2>@1" r+]
+    fconfigure $spice -buffering line
+    spice_do "set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=12"
+}
+
+set marker 0
+proc spice_do {commands} {
+    global spice marker
+    incr marker
+    puts $spice $commands
+    puts $spice "echo session_mark_$marker"
+    flush $spice
+    set lines {}
+    while {1} {
+        if {[gets $spice line] < 0} {
+            error "ngspice ended before answering: [join [lrange $lines end-5 end] { / }]"
+        }
+        if {$line eq "session_mark_$marker"} {
+            break
+        }
+        if {[regexp -nocase {error|no convergence|singular|stepping failed|transient op} $line]} {
+            error "ngspice reported: $line"
+        }
+        lappend lines $line
     }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*error|no simulations run|simulation interrupted|timestep too small} $line]} {
-            error "ngspice reported in $name: $line"
+    return $lines
+}
+
+proc spice_value {lines name} {
+    foreach line $lines {
+        if {[regexp "^\\s*[regsub -all {[()\[\]]} $name {\\&}]\\s*=\\s*(\\S+)\\s*$" $line -> value]} {
+            if {![string is double -strict $value]} {
+                error "ngspice gave $name as $value"
+            }
+            return $value
         }
     }
-    return $text
+    error "ngspice printed no $name"
 }
 
-# A code is set by its drive sources. alterparam would need a reset, which
-# costs seconds a sweep.
-proc code_control {cell code} {
+proc session_close {} {
+    global spice
+    puts $spice quit
+    flush $spice
+    catch {close $spice}
+}
+
+proc set_code {cell code} {
     global vdd
-    set text {}
+    set commands {}
     foreach bit {0 1 2 3} {
-        lappend text "alter vcode${cell}_$bit dc = [expr {($code >> $bit & 1) * $vdd}]"
+        lappend commands "alter vcode${cell}_$bit dc = [expr {($code >> $bit & 1) * $vdd}]"
     }
-    return [join $text \n]
+    spice_do [join $commands \n]
 }
 
-# Sweep of one input from low to high, then again finely around the
-# crossing that ngspice finds. The Tcl procedures find the crossings again in
-# both records and check that they agree, so a failed meas cannot pass.
-proc sweep_control {cell code low high tag} {
-    global dir coarse_step fine_half fine_step level
-    set flags {}
-    for {set other 0} {$other < 8} {incr other} {
-        lappend flags v(flag$other)
-    }
-    set text [list [code_control $cell $code]]
-    lappend text "dc iin$cell $low $high $coarse_step" \
-        "wrdata [file join $dir coarse_$tag.txt] [join $flags { }]" \
-        "meas dc switch_$tag when v(flag$cell)=$level rise=1" \
-        "let low_$tag = switch_$tag - $fine_half" \
-        "let high_$tag = switch_$tag + $fine_half" \
-        "dc iin$cell \$&low_$tag \$&high_$tag $fine_step" \
-        "wrdata [file join $dir fine_$tag.txt] [join $flags { }]"
-    return [join $text \n]
+# probe for measure::bisect: is the flag of cell high with the swept input at x
+proc flag_at {cell swept falling x} {
+    global level
+    set lines [spice_do "alter iin$swept dc = $x\nop\nprint v(flag$cell)"]
+    set high [expr {[spice_value $lines v(flag$cell)] > $level}]
+    expr {$falling ? !$high : $high}
 }
 
-proc crossing {file cell} {
-    global dir level
-    set wave [wave::read [file join $dir $file]]
-    return [measure::switch_point [wave::column $wave i-sweep] [wave::column $wave v(flag$cell)] $level]
-}
-
-# switch point in percent of 20 nA from the two records of a sweep
-proc switch_percent {tag cell} {
-    global nominal coarse_step
-    set coarse [crossing coarse_$tag.txt $cell]
-    set fine [crossing fine_$tag.txt $cell]
-    if {abs($fine - $coarse) > $coarse_step} {
-        error "sweep $tag: fine crossing [format %.4g $fine] A is outside the coarse step at [format %.4g $coarse] A"
-    }
-    return [expr {($fine / $nominal - 1) * 100}]
+# switch point of cell in percent, the input swept from low to high
+proc switch_percent {cell low high} {
+    global tolerance nominal
+    set point [measure::bisect $low $high $tolerance [list flag_at $cell $cell 0]]
+    spice_do "alter iin$cell dc = $nominal"
+    return [expr {($point / $nominal - 1) * 100}]
 }
 
 # window around an expected switch point, in amperes
@@ -162,65 +171,30 @@ proc window {percent} {
     return [list [expr {$center - $window_half}] [expr {$center + $window_half}]]
 }
 
-# a later run must see the same sample: cell 0 at code 0 switches where it did
-proc same_sample_control {} {
-    global points
-    lassign [window [dict get $points 0 0]] low high
-    return [sweep_control 0 0 $low $high check]
-}
+session_open
 
-proc same_sample_check {run} {
-    global points
-    set again [switch_percent check 0]
-    if {abs($again - [dict get $points 0 0]) > 0.05} {
-        error "run $run drew another mismatch: cell 0 switched at [format %.3f $again]% against [format %.3f [dict get $points 0 0]]%"
-    }
-}
-
-# step 1: offsets from full sweeps at code 0
-# step 2: the reference sink copies at the mirror diode level
-set control "op\nlet vpin = v(xdut.xcore.xmirror0.g)\nalter vhold dc = \$&vpin\nop\n"
-for {set cell 0} {$cell < 8} {incr cell} {
-    append control "print i(vsink$cell)\n"
-}
-set low [expr {$nominal * (1 - $span)}]
-set high [expr {$nominal * (1 + $span)}]
-for {set cell 0} {$cell < 8} {incr cell} {
-    append control [sweep_control $cell 0 $low $high ${cell}_0] \n
-}
-set log [run_deck offset $control]
-
+# step 2: the reference sink copies, drains at the mirror diode level
+set lines [spice_do "op\nlet vdiode = v(xdut.xcore.xmirror0.g)\nalter vhold dc = \$&vdiode\nop\nprint [join [lmap cell {0 1 2 3 4 5 6 7} {format i(vsink%d) $cell}] { }]"]
 set sinks {}
 for {set cell 0} {$cell < 8} {incr cell} {
-    if {![regexp "i\\(vsink$cell\\) = (\\S+)" $log -> current] || ![string is double -strict $current]} {
-        error "no current for the reference sink copy of cell $cell"
-    }
-    lappend sinks [expr {($current / $nominal - 1) * 100}]
+    lappend sinks [expr {([spice_value $lines i(vsink$cell)] / $nominal - 1) * 100}]
 }
 
+# step 1: offsets at code 0 over the whole span
 set raw {}
 for {set cell 0} {$cell < 8} {incr cell} {
-    dict set points $cell 0 [switch_percent ${cell}_0 $cell]
+    dict set points $cell 0 [switch_percent $cell [expr {$nominal * (1 - $span)}] [expr {$nominal * (1 + $span)}]]
     lappend raw [dict get $points $cell 0]
 }
 
-# step 1, continued: dac weights from sweeps at codes 1, 2, 4 and 8
-set control {}
+# step 1, continued: dac weights at codes 1, 2, 4 and 8
 for {set cell 0} {$cell < 8} {incr cell} {
     foreach code {1 2 4 8} {
+        set_code $cell $code
         set expected [expr {[dict get $points $cell 0] + $code * $lsb_nominal / $nominal * 100}]
-        lassign [window $expected] low high
-        append control [sweep_control $cell $code $low $high ${cell}_$code] \n
+        dict set points $cell $code [switch_percent $cell {*}[window $expected]]
     }
-    append control [code_control $cell 0] \n
-}
-append control [same_sample_control] \n
-run_deck weights $control
-same_sample_check weights
-for {set cell 0} {$cell < 8} {incr cell} {
-    foreach code {1 2 4 8} {
-        dict set points $cell $code [switch_percent ${cell}_$code $cell]
-    }
+    set_code $cell 0
 }
 
 # the natural winner has offset 0, every other cell the lead that it needs
@@ -236,19 +210,17 @@ for {set cell 0} {$cell < 8} {incr cell} {
     lappend weights $cell_weights
 }
 
-# two-flag band: the winner's flag falls after a contender's rises
-set band 0.0
+# two-flag band: the winner's flag falls after its closest contender's rises
+set contender -1
 for {set cell 0} {$cell < 8} {incr cell} {
-    if {$cell == $winner} continue
-    set wave [wave::read [file join $dir coarse_${cell}_0.txt]]
-    set current [wave::column $wave i-sweep]
-    set falls [measure::crossings $current [wave::column $wave v(flag$winner)] $level fall]
-    if {[llength $falls] == 0} {
-        error "flag of cell $winner never falls in the sweep of cell $cell"
+    if {$cell != $winner && ($contender < 0 || [lindex $raw $cell] < [lindex $raw $contender])} {
+        set contender $cell
     }
-    set overlap [expr {([lindex $falls 0] / $nominal - 1) * 100 - [lindex $raw $cell]}]
-    set band [expr {max($band, $overlap)}]
 }
+lassign [window [lindex $raw $contender]] low high
+set fall [measure::bisect $low $high $tolerance [list flag_at $winner $contender 1]]
+spice_do "alter iin$contender dc = $nominal"
+set band [expr {max(0.0, ($fall / $nominal - 1) * 100 - [lindex $raw $contender])}]
 
 # step 3: the calibration model
 set params [file join $dir cal.params]
@@ -256,15 +228,10 @@ cal::write_params $params $offsets $weights $sinks $band
 set result [cal::run $params [file join $dir cal]]
 set codes [dict get $result codes]
 
-# step 4: trimmed switch points and the placement transient
-set control {}
-for {set cell 0} {$cell < 8} {incr cell} {
-    append control [code_control $cell [lindex $codes $cell]] \n
-}
-
-# expected switch point: the strongest other cell's trimmed strength less this one's
+# step 4: trimmed switch points, around the strongest other cell's strength
 set strengths {}
 for {set cell 0} {$cell < 8} {incr cell} {
+    set_code $cell [lindex $codes $cell]
     set strength [expr {-[lindex $offsets $cell]}]
     foreach bit {0 1 2 3} {
         if {[lindex $codes $cell] >> $bit & 1} {
@@ -273,35 +240,21 @@ for {set cell 0} {$cell < 8} {incr cell} {
     }
     lappend strengths $strength
 }
+set trimmed {}
 for {set cell 0} {$cell < 8} {incr cell} {
     set others [lreplace $strengths $cell $cell]
     set expected [expr {[tcl::mathfunc::max {*}$others] - [lindex $strengths $cell]}]
-    lassign [window $expected] low high
-    append control [sweep_control $cell [lindex $codes $cell] $low $high trim_$cell] \n
+    lappend trimmed [switch_percent $cell {*}[window $expected]]
 }
-set flags {}
-for {set cell 0} {$cell < 8} {incr cell} {
-    lappend flags v(flag$cell)
-}
-append control "tran 50n [expr {8 * $placement}]\nwrdata [file join $dir place.txt] [join $flags { }]\n"
-for {set cell 0} {$cell < 8} {incr cell} {
-    append control [code_control $cell 0] \n
-}
-append control [same_sample_control] \n
-run_deck trim $control
-same_sample_check trim
 
-set trimmed {}
-for {set cell 0} {$cell < 8} {incr cell} {
-    lappend trimmed [switch_percent trim_$cell $cell]
-}
+# step 4, continued: a 4% lead on each cell in turn
+set flags [lmap cell {0 1 2 3 4 5 6 7} {format v(flag%d) $cell}]
+spice_do "tran 50n [expr {8 * $placement}]\nwrdata [file join $dir place.txt] [join $flags { }]"
+session_close
 
 set wave [wave::read [file join $dir place.txt]]
 set time [wave::column $wave time]
-set flag_waves {}
-foreach name $flags {
-    lappend flag_waves [wave::column $wave $name]
-}
+set flag_waves [lmap name $flags {wave::column $wave $name}]
 set samples {}
 for {set cell 0} {$cell < 8} {incr cell} {
     lappend samples [list [expr {($cell + 1) * $placement - 2e-6}] $cell]

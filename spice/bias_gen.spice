@@ -19,19 +19,33 @@ xp1_3 v_tail v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.5
 xn1_0 v_tail v_tail vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn1_1 v_tail v_tail vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* threshold line, 10 nA into ten 1 nA units
+* threshold line, 20 nA into twenty 1 nA units
+* Short units keep the gate load of the line and its eighty comparator
+* units near 1 pF, so the line settles within 30 us of power-up.
 xp2_0 v_thr v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp2_1 v_thr v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn2_0 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2_1 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2_2 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2_3 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2_4 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2_5 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2_6 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2_7 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2_8 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn2_9 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2_2 v_thr v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xp2_3 v_thr v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2_0 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_1 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_2 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_3 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_4 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_5 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_6 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_7 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_8 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_9 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_10 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_11 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_12 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_13 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_14 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_15 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_16 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_17 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_18 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_19 v_thr v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * dac line, 5 nA into thirteen dac units, an lsb of 0.385 nA
 xp3 v_dac v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -49,10 +63,15 @@ xn3_10 v_dac v_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4
 xn3_11 v_dac v_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xn3_12 v_dac v_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* cascode line
+* cascode line, 40 nA
 * A long narrow diode sits about 0.2 V below the mirror's own vgs, which
-* leaves both mirror devices in saturation down to 1.62 V.
-xn4 v_pcas v_tail vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* leaves both mirror devices in saturation down to 1.62 V. The line has no
+* bypass of its own and twice the current of a branch, so that it comes
+* down from vdd within about 15 us of power-up.
+xn4_0 v_pcas v_tail vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn4_1 v_pcas v_tail vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn4_2 v_pcas v_tail vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn4_3 v_pcas v_tail vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xp4 v_pcas v_pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input cascode line, two nmos diodes in series on 20 nA
@@ -76,11 +95,10 @@ xr6 n_r5 v_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 
 * bypass
 * The pmos lines are held to vdd, so their gates follow fast supply ripple.
 xc1 v_fb vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xc2 v_pcas vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xc3 v_tail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xc4 v_thr vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc4 v_thr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xc5 v_dac vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xc6 v_ref vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xc7 v_ncas vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xc7 v_ncas vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 .ends bias_gen

@@ -417,3 +417,38 @@ proc measure::glitches {xs flags level t0 t1} {
     }
     return $count
 }
+
+# Switch point of a monotonic test by bisection. probe is a command prefix
+# that is called with x appended and returns true where the cell is flagged.
+# The bracket ends narrower than tolerance and its middle is returned.
+proc measure::bisect {low high tolerance probe} {
+    number low $low
+    number high $high
+    number tolerance $tolerance
+    if {$low >= $high || $tolerance <= 0} {
+        return -code error "bisection needs low < high and a positive tolerance"
+    }
+    if {[flagged $probe $low]} {
+        return -code error "flagged at the start of the span, [format %.6g $low]"
+    }
+    if {![flagged $probe $high]} {
+        return -code error "no switch point within the span up to [format %.6g $high]"
+    }
+    while {$high - $low > $tolerance} {
+        set middle [expr {($low + $high) / 2.0}]
+        if {[flagged $probe $middle]} {
+            set high $middle
+        } else {
+            set low $middle
+        }
+    }
+    return [expr {($low + $high) / 2.0}]
+}
+
+proc measure::flagged {probe x} {
+    set answer [uplevel #0 [linsert $probe end $x]]
+    if {![string is boolean -strict $answer]} {
+        return -code error "probe gave no boolean at [format %.6g $x]: $answer"
+    }
+    return [string is true $answer]
+}

@@ -295,3 +295,40 @@ proc test_measure::run {} {
 }
 
 test_measure::run
+
+# bisection against a known threshold
+proc test_measure::above {threshold x} {
+    expr {$x >= $threshold}
+}
+proc test_measure::garbled {x} {
+    return "v(flag0) = nan"
+}
+set test_measure::calls 0
+proc test_measure::counted {threshold x} {
+    incr test_measure::calls
+    expr {$x >= $threshold}
+}
+
+check measure.bisect.known {
+    near [measure::bisect 13e-9 27e-9 5e-12 {test_measure::above 20.4e-9}] 20.4e-9 3e-12
+}
+check measure.bisect.below_nominal {
+    near [measure::bisect 13e-9 27e-9 5e-12 {test_measure::above 19.2e-9}] 19.2e-9 3e-12
+}
+check measure.bisect.tolerance {
+    set test_measure::calls 0
+    measure::bisect 0 1 0.01 {test_measure::counted 0.3}
+    expr {$test_measure::calls == 9}
+}
+check_error measure.bisect.flagged_at_start {
+    measure::bisect 13e-9 27e-9 5e-12 {test_measure::above 10e-9}
+} "*flagged at the start*"
+check_error measure.bisect.beyond_span {
+    measure::bisect 13e-9 27e-9 5e-12 {test_measure::above 30e-9}
+} "*no switch point*"
+check_error measure.bisect.garbled_probe {
+    measure::bisect 13e-9 27e-9 5e-12 test_measure::garbled
+} "*no boolean*"
+check_error measure.bisect.empty_span {
+    measure::bisect 27e-9 13e-9 5e-12 {test_measure::above 20e-9}
+} "*low < high*"
