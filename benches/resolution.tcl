@@ -191,7 +191,13 @@ for {set cell 0} {$cell < 8} {incr cell} {
 for {set cell 0} {$cell < 8} {incr cell} {
     foreach code {1 2 4 8} {
         set_code $cell $code
-        set expected [expr {[dict get $points $cell 0] + $code * $lsb_nominal / $nominal * 100}]
+        # each bit is expected at twice the weight of the bit below it
+        set start [dict get $points $cell 0]
+        if {$code == 1} {
+            set expected [expr {$start + $lsb_nominal / $nominal * 100}]
+        } else {
+            set expected [expr {$start + 2 * ([dict get $points $cell [expr {$code / 2}]] - $start)}]
+        }
         dict set points $cell $code [switch_percent $cell {*}[window $expected]]
     }
     set_code $cell 0
