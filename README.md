@@ -1,0 +1,86 @@
+# jerwin
+
+jerwin is hard IP for an event-based vision sensor on SKY130. It is an
+eight-input current-mode hysteretic winner-take-all network: it raises the
+flag of the strongest of eight pixel-region currents of about 20 nA, and a
+per-cell trim DAC, set by a start-up calibration, cancels the mismatch that
+would otherwise limit the resolution. It runs from the 1.8 V rail of the
+readout logic.
+
+```
+          vdd ─────────────┬───────────────────────────────┬──────────────┐
+                     ┌─────┴──────┐ v_pcas, v_fb (to vdd)   │              │
+ ibias (sunk) ──────►│  bias_gen  │ v_ncas, v_tail, v_thr,  │              │
+ iref (sourced) ────►│            │ v_dac, v_ref (to vss)   │              │
+                     └─────┬──────┘                         │              │
+                           │ bias lines to every cell       │              │
+ in[i] (sunk) ──►┌─────────┴─────┐ i_in  ┌──────────┐ i_out ┌┴────────────┐ flag[i]
+   x8            │ input_mirror  ├──────►│ wta_cell ├──────►│ winner_comp ├────────►
+ cal ───────────►│ common gate,  │  v_i  │ (Lazzaro │       │ + inverter  │◄─ thr_low
+                 │ changeover,   │   ▲   │ M1, M2)  │◄──────┤  fb_n       │◄─ hyst_en
+                 │ ref sink      │   │   └────┬─────┘  I_fb └─────────────┘
+                 └───────────────┘   │        └── v_c (tail I_b, off while wta_rst) ── iwin
+ code[i][3:0] ──────► trim_dac ──────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands do all the set-up and work on a machine with the tools below.
+
+| command | what it does |
+|---|---|
+| `make` | runs the whole circuit at typical (the function bench) and prints its result |
+| `make test` | runs the Tcl procedure tests, then `signoff run` on every configuration in signoff/ |
+
+The project needs ngspice (45), Icarus Verilog (13), Tcl 8.6, GNU make, the
+SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges
+every figure against the specification's locked limits. Only a run that
+ends in SIGNOFF PASS is signed off. Today's run ends in SIGNOFF OPEN, because
+the rows and parts in signoff/pending are not met or not built yet.
+
+## Blocks
+
+| block | file | contents |
+|---|---|---|
+| bias generator | spice/bias_gen.spice | master PMOS diode on ibias, 5 nA units for every PMOS source, NMOS lines for the tail, threshold, DAC and input cascode, the cascode line, and the reference diode on iref |
+| input mirror | spice/input_mirror.spice | common-gate NMOS below the pin, wide-swing cascoded pfet_01v8 mirror, changeover to a 120 um2 reference sink while cal is high, dummy diode for the sensor current |
+| WTA cell | spice/wta_cell.spice | Lazzaro pair M1 and M2, output mirror with a 3x copy to the comparator and a 1x copy to iwin, steered 5 nA excitatory feedback |
+| WTA core | spice/wta_core.spice | eight cells and eight mirrors, the 10 nA tail with its wta_rst switch, mode inverters, end dummies |
+| trim DAC | spice/trim_dac.spice | 15 units of 0.385 nA (1.9% of 20 nA) in binary groups, steered into v_i or to vdd |
+| winner comparator | spice/winner_comp.spice | 3x copy against a 10 nA sink (3 nA with thr_low), inverter chain to the flag, nand of flag and hyst_en for the feedback switch |
+| top | spice/jerwin.spice | the blocks above, no devices of its own |
+| calibration logic | rtl/jerwin_cal.sv | reset and decide phases, winner from the falling-edge register, thr_low, stall_err, range_err, done after eight distinct winners |
+
+## Ports
+
+| port | direction | level | description |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | shared with the readout logic |
+| in0 to in7 | current drawn out of the pin | 0 to 40 nA, 20 nA nominal | sensor inputs, resting near 0.42 V |
+| ibias | current drawn out of the pin | 20 nA | bias generator input |
+| iref | current into the pin | 20 nA | calibration reference |
+| iwin | current out of the pin | 10 nA | sum of the cells' output copies |
+| flag0 to flag7 | digital out | vdd logic | winner flags |
+| cal | digital in | vdd logic | calibration: each mirror takes its reference sink in place of its pin |
+| wta_rst | digital in | vdd logic | turns the tail off |
+| thr_low | digital in | vdd logic | lowers the flag threshold from I_b/3 to I_b/10 |
+| hyst_en | digital in | vdd logic | enables the excitatory feedback |
+| code0_0 to code7_3 | digital in | vdd logic | trim codes, bit 0 first |
+
+## Verification
+
+The benches are plain ngspice decks in benches/, each with a Tcl
+post-processor that reads its waveforms through the procedures in tcl/ and
+prints its figures. The resolution bench is a Tcl command bench that drives
+one ngspice session a mismatch sample. It finds every switch point by
+bisection on operating points, measures each cell's offset and DAC weights,
+takes the reference sink errors from bench copies of the sink, runs the
+calibration logic in Icarus around a static model of the network to get the
+codes, and then measures the trimmed switch points and eight placements of
+a 4% lead. doc/design_review.rst holds the review of the plan and the test
+or run that covers each finding, and doc/failures.rst the design failures
+met on the way.
