@@ -71,3 +71,23 @@ diode's gate node, so that node could not follow vdd through the mirror's
 own gate capacitance. An NMOS common-gate device from a new ground-referred
 line, v_ncas, now sits between the pin and the mirror. The pin rests near
 0.42 V and the mirror gate carries only its own capacitance to vdd.
+
+Start-up took 96 us
+-------------------
+
+The strongest input was flagged alone only 96 us after the supply ramp, near
+the 100 us limit. The cascode line came down from vdd through its own 0.8 pF
+bypass on 10 nA, and the threshold line charged 4.6 pF of long comparator
+sinks on 10 nA. The cascode line now has no bypass and 40 nA, the threshold
+line 20 nA into short 1 um by 2 um units, and the input cascode line a
+smaller bypass. The start-up bench then gave 42 us at typical.
+
+Reference sink spread of 1.8%
+-----------------------------
+
+The bench copies of the reference sink spread by up to 1.8% peak to peak
+over eight cells, against a plan of 0.3% sigma. This error is not trimmed,
+so it added straight to the residual spread, which reached 2.7% at ss_cold
+against the 3% limit. Six devices of 1 um by 20 um in series ran in moderate
+inversion at 20 nA. Twelve in series, 240 um2 at w/l 1/240, brought the
+spread to 0.7% and the ss_cold residual to 2.0% in the same two samples.
