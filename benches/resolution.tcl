@@ -49,8 +49,7 @@ proc pwl_source {cell} {
     return "iin$cell in$cell 0 dc $nominal pwl([join $points { }])"
 }
 
-# Every deck of a run carries the same netlist, so that each ngspice process
-# draws the same mismatch for the same seed. Only the control block differs.
+# device under test, its sources and the bench copies of the reference sinks
 proc netlist {} {
     global root env
     set text {}

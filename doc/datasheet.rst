@@ -1,0 +1,252 @@
+jerwin datasheet
+================
+
+jerwin selects the strongest of eight sensor currents near 20 nA and raises
+its flag. Each input is copied into a Lazzaro winner-take-all cell by a
+cascoded PMOS mirror behind an NMOS common-gate stage, so the sensor pin
+rests near 0.42 V and its capacitance stays off the mirror gate. The cells
+share a 10 nA tail on v_c. The winner's M2 carries the tail, a 3x copy of
+it is compared with a 10 nA sink to give the flag, and a 1x copy goes to
+iwin. While hyst_en is high the flagged cell also receives 5 nA of
+excitatory feedback, so the holder yields only to a challenger about 28%
+stronger (hysteresis bench at typical, in the signoff run of ``make test``).
+
+Every cell has a 4-bit trim DAC that sinks a nominal 0.385 nA per LSB
+(1.9% of 20 nA) from its input node. The codes come from a start-up calibration by
+jerwin_cal. While cal is high each mirror takes a copy of iref in place of
+its pin, the network is reset while the clock is low and decides while it
+is high, and the winner's code is raised by one. After eight successive
+distinct winners cal falls and done rises.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - min
+     - typ
+     - max
+     - unit
+   * - vdd
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - temperature
+     - 0
+     - 27
+     - 70
+     - C
+   * - sensor current, each input
+     - 0
+     - 20
+     - 40
+     - nA
+   * - ibias, drawn out of the pin
+     -
+     - 20
+     -
+     - nA
+   * - iref, into the pin
+     -
+     - 20
+     -
+     - nA
+   * - calibration clock
+     -
+     - 5
+     -
+     - kHz
+
+Characteristics
+---------------
+
+From the same signoff run as the table in the README, schematic. The DAC
+weight comes from typical sample 1 of the resolution bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - typical
+     - worst over corners
+     - limit
+   * - challenger lead at which the holder yields
+     - 28.3%
+     - 27.96 to 28.77%
+     - 10 to 40%
+   * - selection time, 20 and 30 nA swapped
+     - 7.77 us
+     - 8.79 us
+     - 20 us
+   * - lead needed after trim
+     - 1.77 to 2.52%
+     - 2.75%
+     - 4%
+   * - lead needed untrimmed
+     - 3.5 to 11.6%
+     - 12.6%
+     - 10%, stretch
+   * - winner current move, 50 mV ripple
+     - 3.11%
+     - 3.59%
+     - 10%
+   * - start-up to one correct flag
+     - 34.9 us
+     - 35.2 us
+     - 100 us
+   * - supply current, inputs at 20 nA
+     - 0.618 uA
+     - typical only
+     - 2 uA
+   * - calibration clocks
+     - 10 to 30
+     - 34
+     - 160
+   * - residual spread after calibration
+     - 1.67 to 2.37%
+     - 2.71%
+     - 3%
+   * - DAC bit 0 weight, eight cells of one sample
+     - 2.04 to 2.28% of 20 nA
+     -
+     -
+
+Offsets before and after trim
+-----------------------------
+
+Switch points of one mismatch sample (typical corner, sample 1 of the
+resolution bench in the CI signoff run, schematic). A switch point is the
+extra input, in percent of 20 nA, that a cell needs to take the flag from
+the other seven at 20 nA. It is negative for the cell that wins untrimmed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - before trim, %
+     - code
+     - after trim, %
+   * - 0
+     - 3.45
+     - 4
+     - 0.74
+   * - 1
+     - 11.59
+     - 1
+     - 1.46
+   * - 2
+     - -2.15
+     - 6
+     - 1.41
+   * - 3
+     - 3.59
+     - 4
+     - 0.57
+   * - 4
+     - 2.50
+     - 5
+     - 1.98
+   * - 5
+     - 8.31
+     - 2
+     - 0.73
+   * - 6
+     - 2.50
+     - 5
+     - 1.59
+   * - 7
+     - 5.57
+     - 3
+     - -0.02
+
+Modes
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - cal
+     - wta_rst
+     - hyst_en
+     - codes
+   * - calibration
+     - 1
+     - while clk is low
+     - 0
+     - raised by jerwin_cal
+   * - normal
+     - 0
+     - 0
+     - hyst_req, from the clock after cal falls
+     - frozen
+   * - normal, no hysteresis
+     - 0
+     - 0
+     - 0
+     - frozen
+
+Calibration logic
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - width
+     - meaning
+   * - clk
+     - in
+     - 1
+     - 5 kHz calibration clock
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low
+   * - flag
+     - in
+     - 8
+     - winner flags
+   * - hyst_req
+     - in
+     - 1
+     - hysteresis wanted in normal mode
+   * - code
+     - out
+     - 32
+     - four bits a cell, cell i at [4i+3:4i]
+   * - cal, wta_rst, thr_low, hyst_en
+     - out
+     - 1 each
+     - network controls
+   * - done
+     - out
+     - 1
+     - calibration finished
+   * - range_err
+     - out
+     - 1
+     - a winner's code was already 15
+   * - stall_err
+     - out
+     - 1
+     - four decisions in a row without a flag
+
+A decision with several flags counts as the lowest index. A decision with
+no flag raises nothing and sets thr_low for the next one, because three or
+more tied cells share the tail below the I_b/3 threshold.
+
+Limitations
+-----------
+
+The DAC line carries about 30 pF of unit gates on 5 nA. By that estimate it
+needs about 2 ms after power-up to settle, and calibration must not start
+before then. This has not been simulated yet.
+
+Every figure above comes from schematic simulation with junction areas and
+estimated wire loads. The WTA core is not drawn yet, so no figure comes
+from an extracted layout.

@@ -25,7 +25,38 @@ readout logic.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from the schematic (no layout is drawn yet) in the
+`signoff run` of `make test` on a clean clone of commit 6038f2e. Later commits
+changed only documents and comments. Typical is tt at 1.8 V and 27 C. The
+worst case is taken over tt, ss_cold (1.62 V, 0 C) and ff_hot (1.98 V,
+70 C), and over ten fixed-seed mismatch samples a corner where the row has
+samples. Calibration figures come from
+the calibration model fed with each sample's transistor-level offsets.
+
+| row | limit | typical | worst | source | status |
+|---|---|---|---|---|---|
+| function errors | 0 | 0 | 0 | schematic | met |
+| wrong flags, 4% lead after trim | 0 | 0 (10 samples) | 0 | schematic | met |
+| lead needed after trim | at most 4% | 1.77 to 2.52% | 2.75% (ff_hot) | schematic | met |
+| lead needed after trim, stretch | at most 2% | 1.77 to 2.52% | 2.75% (ff_hot) | schematic | missed, stretch |
+| lead needed untrimmed, stretch | at most 10% | 3.5 to 11.6% | 12.6% (ss_cold) | schematic | missed, stretch |
+| calibration clocks | at most 160 | 10 to 30 | 34 (ss_cold) | model | met |
+| residual spread after calibration | at most 3% | 1.67 to 2.37% | 2.71% (ff_hot) | model | met |
+| hysteresis, challenger lead to yield | 10 to 40% | 28.3% | 27.96 to 28.77% | schematic | met |
+| selection time, 20 and 30 nA swapped | at most 20 us | 7.77 us | 8.79 us (ss_cold) | schematic | met |
+| extra flag edges after a swap | 0 | 0 | 0 | schematic | met |
+| flag glitches, 50 mV ripple | 0 | 0 | 0 | schematic | met |
+| winner current move, 50 mV ripple | at most 10% | 3.11% (1 MHz), 0.97% (10 MHz) | 3.59% (ss_cold, 1 MHz) | schematic | met |
+| flag glitches, 100 mV ripple, stretch | 0 | 0 | 0 | schematic | met |
+| winner current move, 100 mV ripple, stretch | at most 10% | 19.7% (1 MHz), 3.1% (10 MHz) | 19.7% (tt, 1 MHz) | schematic | missed, stretch |
+| start-up, supply at 90% to one correct flag | at most 100 us | 34.9 us | 35.2 us (ss_cold) | schematic | met |
+| supply current, inputs at 20 nA | at most 2 uA | 0.618 uA | typical only | schematic | met |
+| model agreement | at most 20% | | | | not built |
+| logic bench, reset test, flow | | | | | not built |
+
+The `make test` run took 52 minutes on 8 cores, most of it in the thirty
+resolution samples. The rows not built yet, and every part of the
+specification not built yet, are listed in signoff/pending.
 
 ## Use
 
