@@ -6,10 +6,7 @@ source [file join $root tcl measure.tcl]
 
 set wave [wave::read [file join $env(SIGNOFF_DIR) function.txt]]
 set time [wave::column $wave time]
-set flags {}
-for {set cell 0} {$cell < 8} {incr cell} {
-    lappend flags [wave::column $wave v(flag$cell)]
-}
+set flags [wave::flags $wave]
 
 # hysteresis off, 24 nA leads; then on, 30 nA leads
 set samples {}

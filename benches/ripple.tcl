@@ -4,10 +4,7 @@ source [file join $root tcl measure.tcl]
 
 set wave [wave::read [file join $env(SIGNOFF_DIR) ripple.txt]]
 set time [wave::column $wave time]
-set flags {}
-for {set cell 0} {$cell < 8} {incr cell} {
-    lappend flags [wave::column $wave v(flag$cell)]
-}
+set flags [wave::flags $wave]
 set winner [wave::column $wave @m.xdut.xcore.xcell3.xm2.msky130_fd_pr__nfet_01v8\[id\]]
 
 # timing of the deck

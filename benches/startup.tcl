@@ -5,10 +5,7 @@ source [file join $root tcl measure.tcl]
 set wave [wave::read [file join $env(SIGNOFF_DIR) startup.txt]]
 set time [wave::column $wave time]
 set supply [wave::column $wave v(vdd)]
-set flags {}
-for {set cell 0} {$cell < 8} {incr cell} {
-    lappend flags [wave::column $wave v(flag$cell)]
-}
+set flags [wave::flags $wave]
 
 set vdd $env(SIGNOFF_VDD)
 set settle [measure::settle_time $time $supply [expr {0.9 * $vdd}] $flags 4 [expr {$vdd / 2.0}]]

@@ -59,9 +59,10 @@ yet names it and stands in signoff/pending.
      - moderate
      - Sweeps run from -35% to +35%, the winner's offset is 0, and a missing
        crossing or failed measure fails the run.
-     - tests/test_measure.tcl (switch_point on a cell that wins at nominal,
-       beyond the span at either end, and a NaN or missing column), and the
-       resolution bench, which finds each crossing again in Tcl.
+     - tests/test_measure.tcl (bisect on a cell that wins below nominal,
+       flagged at the start of the span, never flagged within it, and a
+       probe that returns no number). The resolution bench fails on any
+       ngspice error or unparsed figure.
    * - 6
      - DAC weight errors budgeted but left out of the sum give 5.2% against
        the 4% row, because the model used the nominal LSB.
@@ -97,8 +98,8 @@ yet names it and stands in signoff/pending.
      - serious
      - Sweeps are signed, from -35% to +35%, and each weight is the signed
        switch point at its code less the one at code 0.
-     - resolution bench; tests/test_measure.tcl (switch_point with a
-       negative result).
+     - resolution bench; tests/test_measure.tcl (bisect with a switch
+       point below nominal).
    * - 11
      - A DAC step error of 0.25 LSB sigma, which the loop cannot undo, breaks
        the 4% lead and the 3% residual in a run of 240 cells.

@@ -241,33 +241,6 @@ proc measure::max_deviation_pct {values reference} {
     return $worst
 }
 
-proc measure::switch_point {xs ys level} {
-    if {[llength $xs] < 2} {
-        return -code error "sweep has [llength $xs] points, too short for a switch point"
-    }
-    number level $level
-    series $xs $ys flag
-    if {[lindex $ys 0] >= $level} {
-        return -code error "flagged at the start of the span (the cell wins beyond the span)"
-    }
-    foreach crossing [level_crossings $xs $ys $level] {
-        lassign $crossing x sense
-        if {$sense eq "rise"} {
-            return $x
-        }
-    }
-    return -code error "no switch point within the span"
-}
-
-proc measure::switch_percent {xs ys level nominal} {
-    number nominal $nominal
-    if {$nominal == 0} {
-        return -code error "nominal input is zero"
-    }
-    set point [switch_point $xs $ys $level]
-    return [expr {($point / double($nominal) - 1.0) * 100.0}]
-}
-
 proc measure::yield_point {xs ramp ys level} {
     number level $level
     set direction [series $xs $ys flag]

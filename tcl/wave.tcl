@@ -152,6 +152,15 @@ proc wave::column {wave name} {
     return [dict get $columns $name]
 }
 
+# the eight flag columns v(flag0) to v(flag7), in cell order
+proc wave::flags {wave} {
+    set result {}
+    for {set cell 0} {$cell < 8} {incr cell} {
+        lappend result [column $wave v(flag$cell)]
+    }
+    return $result
+}
+
 # index i of the segment x(i)..x(i+1) that holds x, for a checked axis
 proc wave::segment {xs direction x} {
     variable span_tolerance

@@ -156,44 +156,6 @@ proc test_measure::run {} {
     check_error measure.max_deviation_pct.zero {measure::max_deviation_pct {1 2} 0} "*reference is zero*"
     check_error measure.max_deviation_pct.nan {measure::max_deviation_pct {1 nan} 1} "*not a finite number*"
 
-    # offset sweeps of one cell, 9 uA to 11 uA around 10 uA nominal
-    set current [grid 9e-6 11e-6 2e-8]
-    set late [pwl $current {9e-6 0 10.2e-6 0 10.4e-6 1.8 11e-6 1.8}]
-    set early [pwl $current {9e-6 0 9.5e-6 0 9.7e-6 1.8 11e-6 1.8}]
-    set path [write [file join $scratch offset.txt] [dict create i-sweep $current v(flag0) $late v(flag1) $early]]
-    set offset [wave::read $path]
-    set current [wave::column $offset i-sweep]
-    check measure.switch_point.late {
-        near [measure::switch_point $current [wave::column $offset v(flag0)] 0.9] 10.3e-6 1e-12
-    }
-    check measure.switch_percent.late {
-        near [measure::switch_percent $current [wave::column $offset v(flag0)] 0.9 10e-6] 3.0 1e-4
-    }
-    check measure.switch_percent.wins_at_nominal {
-        near [measure::switch_percent $current [wave::column $offset v(flag1)] 0.9 10e-6] -4.0 1e-4
-    }
-    check measure.switch_point.downward_sweep {
-        set down [lreverse $current]
-        near [measure::switch_point $down [pwl $down {9e-6 1.8 9.9e-6 1.8 10.1e-6 0 11e-6 0}] 0.9] 10e-6 1e-12
-    }
-    check_error measure.switch_point.flagged_at_start {
-        measure::switch_point $current [pwl $current {9e-6 1.8 11e-6 1.8}] 0.9
-    } "*flagged at the start of the span*"
-    check_error measure.switch_point.never_rises {
-        measure::switch_point $current [pwl $current {9e-6 0 11e-6 0.8}] 0.9
-    } "*no switch point within the span*"
-    check_error measure.switch_point.short {measure::switch_point {1e-5} {0} 0.9} "*too short*"
-    check_error measure.switch_point.nan_column {
-        set failed [wave::read [file join $cases nan_column.txt]]
-        measure::switch_point [wave::column $failed i-sweep] [wave::column $failed v(flag3)] 0.9
-    } "*v(flag3): not a number (nan)*"
-    check_error measure.switch_point.missing_column {
-        measure::switch_point $current [wave::column $offset v(flag3)] 0.9
-    } "*column v(flag3) is missing*"
-    check_error measure.switch_percent.zero_nominal {
-        measure::switch_percent $current [wave::column $offset v(flag0)] 0.9 0
-    } "*nominal input is zero*"
-
     # holder yields as the challenger lead ramps from -5 % to +5 %
     set time [grid 0.0 10e-6 1e-8]
     set lead [lmap t $time {expr {-5.0 + $t * 1e6}}]

@@ -84,3 +84,22 @@ proc test_wave::run {} {
 }
 
 test_wave::run
+
+# the eight flag columns in cell order, and a missing one
+namespace eval test_wave {
+    set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] jerwin-flags-[pid]]
+    file mkdir $scratch
+    set columns [dict create time {0.0 1e-6}]
+    for {set cell 0} {$cell < 8} {incr cell} {
+        dict set columns v(flag$cell) [list $cell [expr {$cell + 0.5}]]
+    }
+    set full [wave::read [write [file join $scratch flags.txt] $columns]]
+    dict unset columns v(flag5)
+    set short [wave::read [write [file join $scratch short.txt] $columns]]
+    file delete -force $scratch
+
+    check wave.flags.order {
+        expr {[lmap flag [wave::flags $test_wave::full] {lindex $flag 1}] eq {0.5 1.5 2.5 3.5 4.5 5.5 6.5 7.5}}
+    }
+    check_error wave.flags.missing {wave::flags $test_wave::short} "*column v(flag5) is missing*"
+}

@@ -27,7 +27,8 @@ readout logic.
 
 All figures come from the schematic (no layout is drawn yet) in the
 `signoff run` of `make test` on a clean clone of commit 6038f2e. Later commits
-changed only documents and comments. Typical is tt at 1.8 V and 27 C. The
+changed documents, comments and the Tcl post-processing, whose figures
+were read again from that run's waveforms and came out the same. Typical is tt at 1.8 V and 27 C. The
 worst case is taken over tt, ss_cold (1.62 V, 0 C) and ff_hot (1.98 V,
 70 C), and over ten fixed-seed mismatch samples a corner where the row has
 samples. Calibration figures come from
