@@ -64,8 +64,8 @@ xn3_11 v_dac v_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4
 xn3_12 v_dac v_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cascode line, 40 nA
-* A long narrow diode sits about 0.2 V below the mirror's own vgs, which
-* leaves both mirror devices in saturation down to 1.62 V. The line has no
+* A long narrow diode sets the cascode gates low enough that both mirror
+* devices stay in saturation at 1.62 V. The line has no
 * bypass of its own and twice the current of a branch, so that it comes
 * down from vdd within about 15 us of power-up.
 xn4_0 v_pcas v_tail vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -75,7 +75,8 @@ xn4_3 v_pcas v_tail vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4
 xp4 v_pcas v_pcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input cascode line, two nmos diodes in series on 20 nA
-* The pins then sit one vgs below, near 0.5 V, well below the mirror diodes.
+* The pins then sit one vgs below, near 0.42 V at typical, well below the
+* mirror diodes.
 xp5_0 v_ncas v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp5_1 v_ncas v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xp5_2 v_ncas v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -85,7 +86,7 @@ xn5_1 n_ncas n_ncas vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8
 
 * reference diode on the iref pin, twin of every cell's sink
 * Twelve in series make one strong-inversion device of 240 um2 and w/l 1/240,
-* for a current sigma near 0.2% between sinks.
+* The bench copies spread by about 0.7% peak to peak over eight sinks.
 xr1 v_ref v_ref n_r1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr2 n_r1 v_ref n_r2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr3 n_r2 v_ref n_r3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -100,7 +101,7 @@ xr11 n_r10 v_ref n_r11 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2
 xr12 n_r11 v_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bypass
-* The pmos lines are held to vdd, so their gates follow fast supply ripple.
+* The master line is held to vdd, so the pmos gates follow fast supply ripple.
 xc1 v_fb vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc3 v_tail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xc4 v_thr vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -7,7 +7,8 @@ xm1 v_i v_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8
 xm2 d2 v_i v_c vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small gate, keeps v_i under 30 fF
 
 * output mirror
-* Wide and short, so the m2 drain keeps 0.1 V above v_c at 1.62 V.
+* Wide and short for a small vsg, which leaves the m2 drain headroom above
+* v_c at 1.62 V.
 xm3 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm4 cmp d2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 3x copy to the comparator
 xm5 iwin d2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -45,7 +45,7 @@ xd3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps
 xd4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * wire estimates
-* v_c runs the length of the array, 20 fF; each v_i stays local, 3 fF.
+* v_c runs the length of the array, 20 fF. Each v_i stays local, 3 fF.
 xcw_c v_c vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xcw_i0 v_i0 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
 xcw_i1 v_i1 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
