@@ -71,8 +71,8 @@ proc netlist {} {
     for {set cell 0} {$cell < 8} {incr cell} {
         lappend text "vsink$cell hold sink$cell 0"
         set top sink$cell
-        for {set unit 1} {$unit <= 12} {incr unit} {
-            set bottom [expr {$unit == 12 ? 0 : "n_sink${cell}_$unit"}]
+        for {set unit 1} {$unit <= 40} {incr unit} {
+            set bottom [expr {$unit == 40 ? 0 : "n_sink${cell}_$unit"}]
             lappend text "xsink${cell}_$unit $top iref $bottom 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58"
             set top $bottom
         }

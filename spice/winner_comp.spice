@@ -18,6 +18,13 @@ xn3 n_low thr_low_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.
 xi0p thr_low_n thr_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xi0n thr_low_n thr_low vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* integrating capacitor
+* About 16 fF on cmp makes the flag ride through a dip of the holder's M2
+* current shorter than about 2 us. Such a dip follows a holder whose input
+* falls by a third within a microsecond, while v_c slews down on the tail
+* current, and a lost flag would drop the holder's feedback with it.
+xcf cmp vss sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
+
 * first inverter
 * Long devices limit the crowbar current while cmp crosses slowly.
 xi1p x1 cmp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -6,6 +6,13 @@
 xm1 v_i v_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 32 um2, sets most of the untrimmed offset
 xm2 d2 v_i v_c vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small gate, keeps v_i under 30 fF
 
+* loop damping
+* About 5 fF from v_i to v_c damps the winner's v_i and v_c loop, whose
+* two nodes differ about forty times in capacitance. Without it the loop
+* peaks 11 to 13 dB near 470 kHz. The top plate takes v_i, so the bottom
+* plate's substrate capacitance lands on v_c.
+xcd v_i v_c sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+
 * output mirror
 * Wide and short for a small vsg, which leaves the m2 drain headroom above
 * v_c at 1.62 V.

@@ -1,0 +1,42 @@
+jerwin stability: ac from the winning input to v_c, the seven others 2% below
+.include spice/jerwin.spice
+.include benches/fixture.spice
+
+.param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=0
+.param winner={input_na * 1n}
+.param other={0.98 * input_na * 1n}
+
+vsup vdd_s 0 {vdd}
+
+vhyst d_hyst_en 0 0
+vcal d_cal 0 0
+vrst d_wta_rst 0 0
+vthr d_thr_low 0 0
+
+* ac drive, then a 2% step at 60 us for the step response
+iin3 in3 0 dc {winner} ac 1n pwl(0 {winner} 60u {winner} 60.1u {1.02 * winner})
+iin0 in0 0 {other}
+iin1 in1 0 {other}
+iin2 in2 0 {other}
+iin4 in4 0 {other}
+iin5 in5 0 {other}
+iin6 in6 0 {other}
+iin7 in7 0 {other}
+
+.control
+set num_threads=1
+save v(xdut.xcore.v_c)
+ac dec 40 1k 100meg
+let gain = mag(v(xdut.xcore.v_c))
+meas ac gain_low find gain at=1k
+meas ac gain_peak max gain
+let peaking_db = 20 * log10(gain_peak / gain_low)
+print peaking_db
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata stability_ac.txt gain
+tran 10n 90u
+wrdata stability_step.txt v(xdut.xcore.v_c)
+.endc
+.end
