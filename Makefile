@@ -2,21 +2,51 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: function test procedures signoff tools clean
+.PHONY: function test procedures signoff tools clean hysteresis-levels crossings layout layout-plot
 
-function: tools
+function: tools layout
 	signoff sim signoff/jerwin.toml function --corner tt
 
-test: procedures signoff
+test: procedures layout signoff
 
 procedures: tools
 	tclsh tests/run.tcl
 
-signoff: tools
+signoff: tools layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# records outside ci: hysteresis against the holder's level, and the crossings
+RECORDS := records/records.toml
+CROSSINGS := ss_high_supply ff_low_supply sf_low_supply fs_low_supply ss_fast_passives ff_slow_passives
+
+hysteresis-levels: tools
+	signoff sim $(RECORDS) hysteresis --corner tt -j 2 --out build/hysteresis_fixed --at holder_na=10,20,40
+	for level in 10 20 40; do \
+		signoff sim $(RECORDS) hysteresis --corner tt -j 1 --out build/hysteresis_scaled_$$level \
+			--at holder_na=$$level --at ibias_na=$$level || exit 1; \
+	done
+
+crossings: tools
+	for corner in $(CROSSINGS); do \
+		signoff sim $(RECORDS) startup stability selection handover hysteresis --corner $$corner -j 2 \
+			--out build/crossings_$$corner || exit 1; \
+	done
+
+# drawn core, and its picture for the docs
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	@test -f "$(MAGICRC)" || { echo "no magic setup for sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+	@mkdir -p build/layout && rm -f build/layout/wta_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wta_core.tcl < /dev/null > build/layout.log 2>&1 || \
+		{ tail -20 build/layout.log; exit 1; }
+	@test -s build/layout/wta_core.gds
+
+layout-plot: layout
+	klayout -zz -r layout/plot.py
 
 tools:
 	@for tool in signoff ngspice iverilog vvp tclsh; do \

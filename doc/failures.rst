@@ -91,3 +91,36 @@ so it added straight to the residual spread, which reached 2.7% at ss_cold
 against the 3% limit. Six devices of 1 um by 20 um in series ran in moderate
 inversion at 20 nA. Twelve in series, 240 um2 at w/l 1/240, brought the
 spread to 0.7% and the ss_cold residual to 2.0% in the same two samples.
+
+Winner loop peaking of 11 to 13 dB
+----------------------------------
+
+The AC response from the winning input to v_c, with the seven other inputs
+2% below, peaked 11.3 dB at 473 kHz at tt and 12.3 and 12.9 dB at ss_cold
+and ff_hot (stability bench, schematic). The pole pair of the winner's v_i
+and v_c loop was lightly damped, because C(v_c) holds eight M1 gates and is
+about forty times C(v_i). 1 MHz supply ripple sat near the resonance, and
+100 mV of it moved the winner's current by 19.7%. A MIM capacitor of
+1.5 um by 1.5 um (about 5 fF) from v_i to v_c in every cell removed the peak
+at every corner, at 20 and 40 nA. The selection time at ss_cold fell from
+8.8 us to 6.8 us with it, because the new winner no longer rings.
+
+Holder lost its flag when its input fell
+----------------------------------------
+
+With a damping capacitor of 2 um by 2 um, and again with 1.5 um by 1.5 um,
+the function bench at tt lost the holder at 30 nA when its input fell to
+20 nA within 1 us while a challenger rose to 23 nA, inside the hysteresis.
+The holder's M1 keeps sinking the old current until v_c has slewed down on
+the 10 nA tail, so the holder's M2 current dips for a microsecond or two.
+Its comparator input fell through the inverter threshold, the flag fell,
+and the feedback went with it. Without the damping capacitor the same case
+had come within 0.1 V of the threshold.
+
+A first fix held the feedback for about 5 us after the flag fell. In a real
+swap the old holder then kept its feedback while the new winner climbed,
+its flag came back, and the selection bench at ss_cold counted four extra
+flag edges. The hold was removed. A MIM capacitor of about 16 fF now
+integrates the comparator input, so the flag rides through such a dip. The
+holder keeps its flag at all three corners, with its comparator input at
+0.84 V or more at ss_cold, and the selection time at ss_cold is 11 us.

@@ -44,17 +44,4 @@ xd2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8
 xd3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xd4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* wire estimates
-* v_c runs the length of the array, 20 fF. Each v_i stays local, 3 fF.
-xcw_c v_c vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xcw_i0 v_i0 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
-xcw_i1 v_i1 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
-xcw_i2 v_i2 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
-xcw_i3 v_i3 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
-xcw_i4 v_i4 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
-xcw_i5 v_i5 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
-xcw_i6 v_i6 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
-xcw_i7 v_i7 vss sky130_fd_pr__cap_mim_m3_1 w=1.2 l=1.2
-xcw_win iwin vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-
 .ends wta_core

@@ -1,0 +1,491 @@
+# The cells sit in four groups of two neighbours, a (even) and b (odd), and
+# each group interleaves only its own matched devices. A full interleave of
+# all eight would run every v_i over 250 um. Rows from the bottom are the
+# reference sinks, the changeover switches, m1 between dummy rows, then in the
+# nwell the cascodes and feedback, the output mirror and the input mirror
+# between dummy rows. Pins drop on m2 into channels of m3, and the long lines
+# of a cell run on m4.
+
+drc off
+units internal
+file mkdir build/layout
+load wta_core
+
+# geometry
+set pitch 54.0
+set width 243.0
+proc group_x {k} {expr {13.5 + 54.0 * $k}}
+proc sink_y {j} {expr {3.4 + (40 - $j) * 2.4}}
+array set y {
+    vref 0.8 t0 1.85 t1 98.8 cal 99.9 ncas 100.7 park 101.5 sw 104.4
+    caln 107.4 c2a 108.2 c2b 109.0 c2c 109.8 t2 110.8
+    m1d 112.8 m1 116.0 m1u 119.2 vc 117.275 t3 121.25
+    va 122.4 vb 123.2 fb 124.0 vfb 124.8 pcas 125.6 zone 123.6
+    ps1 128.4 fbn 131.4 n1 132.4 ps2 135.5
+    cmp 138.6 d2 139.4 iwin 140.2 n2 141.0 mpd 148.1
+    mp0 152.4 mp1 153.2 mp2 154.0 mp3 154.8 mp4 155.6 mp5 156.4
+    n3 155.7 mp 163.4 n4 170.4 mpu 177.4 n5 184.4 top 185.3
+}
+
+# primitives, in um
+proc g {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
+proc rect {layer x1 y1 x2 y2} {
+    box values {*}[lmap v [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {expr {round($v * 200.0)}}]
+    paint $layer
+}
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+proc via1 {x y} {square m1 $x $y 0.16; square m2 $x $y 0.16; square via1 $x $y 0.13}
+proc via2 {x y} {square m2 $x $y 0.19; square m3 $x $y 0.19; square via2 $x $y 0.14}
+proc via3 {x y} {square m3 $x $y 0.19; square m4 $x $y 0.19; square via3 $x $y 0.16}
+proc stack {x y} {via2 $x $y; via3 $x $y; square m3 $x $y 0.25}
+proc m2v {x y1 y2} {
+    # a short drop is as wide as its pads, which leaves no notch between them
+    set half [expr {abs($y2 - $y1) < 0.9 ? 0.19 : 0.1}]
+    rect m2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+proc m4v {x y1 y2} {rect m4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2}
+
+# tap strip with its metal1 rail
+proc tap {kind x1 y1 x2 y2 {inset 0.2}} {
+    set horizontal [expr {$x2 - $x1 > $y2 - $y1}]
+    rect [expr {$kind eq "p" ? "psd" : "nsd"}] $x1 $y1 $x2 $y2
+    if {$horizontal} {
+        set c [expr {($y1 + $y2) / 2.0}]
+        rect li [expr {$x1 + 0.1}] [expr {$c - 0.17}] [expr {$x2 - 0.1}] [expr {$c + 0.17}]
+        set cut [list [expr {$x1 + $inset}] [expr {$c - 0.085}] [expr {$x2 - $inset}] [expr {$c + 0.085}]]
+        rect m1 $x1 [expr {$c - 0.2}] $x2 [expr {$c + 0.2}]
+    } else {
+        set c [expr {($x1 + $x2) / 2.0}]
+        rect li [expr {$c - 0.17}] [expr {$y1 + 0.1}] [expr {$c + 0.17}] [expr {$y2 - 0.1}]
+        set cut [list [expr {$c - 0.085}] [expr {$y1 + $inset}] [expr {$c + 0.085}] [expr {$y2 - $inset}]]
+        rect m1 [expr {$c - 0.2}] $y1 [expr {$c + 0.2}] $y2
+    }
+    rect [expr {$kind eq "p" ? "psc" : "nsc"}] {*}$cut
+    rect mcon {*}$cut
+}
+proc hrail {kind yc x1 x2} {tap $kind $x1 [expr {$yc - 0.25}] $x2 [expr {$yc + 0.25}] 1.2}
+
+# devices, one generator cell for each size
+set mirror 0
+set origin 0.0
+proc lx {x} {
+    if {$::mirror} {return [expr {$::origin + $::pitch - $x}]}
+    return [expr {$::origin + $x}]
+}
+proc place {name type w l x yc {rotate 0}} {
+    set key "$type $w $l"
+    if {![info exists ::generated($key)]} {
+        set ::generated($key) [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
+            w $w l $l nf 1 guard 0]
+    }
+    set xc [lx $x]
+    set at [list child 0 0 parent [g $xc]um [g $yc]um]
+    if {$rotate} {getcell $::generated($key) 90 {*}$at} else {getcell $::generated($key) {*}$at}
+    set ::dev($name) [list $xc $yc $w $l $rotate]
+
+    # a short gate's contact alone is under the metal1 minimum area
+    if {$l < 0.3} {
+        foreach s {-1 1} {
+            rect m1 [expr {$xc - 0.16}] [expr {$yc + $s * ($w / 2.0 + 0.16)}] \
+                [expr {$xc + 0.16}] [expr {$yc + $s * ($w / 2.0 + 0.48)}]
+        }
+    }
+}
+proc cap {x yc} {
+    if {![info exists ::generated(mim)]} {
+        set ::generated(mim) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.5 l 1.5]
+    }
+    getcell $::generated(mim) child 0 0 parent [g $x]um [g $yc]um
+}
+
+# Pins: L and R are the diffusion ends (bottom and top when rotated), T and B
+# the gate contacts (left and right when rotated). A pin gets a metal1 pad
+# pushed outward, clear of the gate contact, and a via1; it returns {x y}.
+proc pin {name side} {
+    lassign $::dev($name) xc yc w l rotate
+    if {$::mirror && $side in {L R}} {set side [expr {$side eq "L" ? "R" : "L"}]}
+    set s [expr {$side in {L T} ? -1 : 1}]
+    if {$side in {L R}} {
+        set near [expr {$l / 2.0 + 0.03}]; set far [expr {$l / 2.0 + 0.55}]; set at [expr {$l / 2.0 + 0.39}]
+        set along 1
+    } else {
+        set near [expr {$w / 2.0 + 0.16}]; set far [expr {$w / 2.0 + 0.48}]; set at [expr {$w / 2.0 + 0.32}]
+        set along 0
+        if {!$rotate} {set s [expr {-$s}]}
+    }
+    if {$along != $rotate} {
+        rect m1 [expr {$xc + $s * $near}] [expr {$yc - 0.16}] [expr {$xc + $s * $far}] [expr {$yc + 0.16}]
+        set p [list [expr {$xc + $s * $at}] $yc]
+    } else {
+        rect m1 [expr {$xc - 0.16}] [expr {$yc + $s * $near}] [expr {$xc + 0.16}] [expr {$yc + $s * $far}]
+        set p [list $xc [expr {$yc + $s * $at}]]
+    }
+    via1 {*}$p
+    return $p
+}
+
+# dummy with all its terminals on one metal1 ring
+proc ring {name} {
+    lassign $::dev($name) xc yc w l rotate
+    set a [expr {$l / 2.0}]; set b [expr {$w / 2.0}]
+    foreach sx {-1 1} {
+        foreach sy {-1 1} {
+            set x1 [expr {$sx * ($a - 0.1)}]; set x2 [expr {$sx * ($a + 0.26)}]
+            set y1 [expr {$sy * ($b - 0.1)}]; set y2 [expr {$sy * ($b + 0.39)}]
+            if {$rotate} {
+                rect m1 [expr {$xc + $y1}] [expr {$yc + $x1}] [expr {$xc + $y2}] [expr {$yc + $x2}]
+            } else {
+                rect m1 [expr {$xc + $x1}] [expr {$yc + $y1}] [expr {$xc + $x2}] [expr {$yc + $y2}]
+            }
+        }
+    }
+}
+
+# routing
+proc link {level args} {
+    set xs {}
+    foreach p $args {
+        lassign $p x yp
+        if {$yp != $level} {m2v $x $yp $level}
+        via2 $x $level
+        lappend xs $x
+    }
+    return $xs
+}
+proc track {level xs} {
+    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] [expr {$level - 0.19}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.19}] [expr {$level + 0.19}]
+}
+proc net {level points {columns {}}} {
+    set xs [link $level {*}$points]
+    foreach x $columns {via3 $x $level; lappend xs $x}
+    track $level $xs
+}
+proc m1strap {x1 y1 x2 y2} {rect m1 [lx $x1] $y1 [lx $x2] $y2}
+
+# Cell b is the mirror image of cell a, except m2, which sits under b's own
+# m1 drain so that v_i gets no longer.
+proc draw_cell {k side} {
+    global y
+    set ::origin [group_x $k]
+    set ::mirror [expr {$side eq "b"}]
+    set c [expr {2 * $k + ($side eq "b")}]
+
+    # reference sink, a serpentine with its gates on one m2 spine
+    set cx 13.5
+    for {set j 1} {$j <= 40} {incr j} {
+        place r$c.$j nfet 1 20 $cx [sink_y $j]
+        pin r$c.$j T
+        if {$j > 1} {
+            set side_d [expr {$j % 2 ? "L" : "R"}]
+            set d [pin r$c.$j $side_d]
+            m2v [lindex $d 0] [lindex $d 1] [lindex $last 1]
+        }
+        set side_s [expr {$j % 2 ? "R" : "L"}]
+        if {$j < 40} {set last [pin r$c.$j $side_s]}
+    }
+    m1strap 0 [expr {[sink_y 40] - 0.16}] [expr {$cx - 10.1}] [expr {[sink_y 40] + 0.16}]
+    set spine [lx $cx]
+    m2v $spine $y(vref) [expr {[sink_y 1] + 0.82}]
+    via2 $spine $y(vref)
+    set sink [pin r$c.1 L]
+
+    # changeover and input common gate
+    place s2.$c nfet 0.42 0.5 3.75 [expr {$y(sw) + 1}]
+    place s1.$c nfet 0.42 0.5 5.45 [expr {$y(sw) + 1}]
+    place s3.$c nfet 0.42 0.5 5.45 [expr {$y(sw) - 1}]
+    place n1.$c nfet 4 1 7.25 $y(sw)
+    m1strap 4.03 [expr {$y(sw) + 0.84}] 5.17 [expr {$y(sw) + 1.16}]
+    foreach dy {1 -1} {m1strap 5.73 [expr {$y(sw) + $dy - 0.16}] 6.72 [expr {$y(sw) + $dy + 0.16}]}
+    set p [pin s2.$c L]
+    m2v [lindex $sink 0] [lindex $sink 1] [lindex $p 1]
+    set ::cal_pins [list [pin s2.$c B] [pin s3.$c B]]
+    set ::caln_pin [pin s1.$c T]
+    set ::ncas_pin [pin n1.$c B]
+    set park [link $y(park) [pin s3.$c L]]
+    stack $park $y(park)
+    set g_sw [pin s1.$c L]
+    set in [pin n1.$c R]
+    stack {*}$in
+    m4v [lindex $in 0] 0.1 [lindex $in 1]
+    set ::in_label [list [lindex $in 0] 0.3]
+
+    # m2
+    if {$side eq "a"} {
+        place m2.$c nfet 1 1 11.14 $y(sw)
+    } else {
+        set ::mirror 0
+        place m2.$c nfet 1 1 29.36 $y(sw)
+    }
+    set p [pin m2.$c L]; m2v [lindex $p 0] [lindex $p 1] $y(vc); via1 [lindex $p 0] $y(vc)
+    set p [pin m2.$c T]; m2v [lindex $p 0] [lindex $p 1] $y(m1)
+    set d2_sw [pin m2.$c R]
+    set ::mirror [expr {$side eq "b"}]
+
+    # feedback inverter
+    place i1n.$c nfet 0.42 0.15 14.5 $y(sw)
+    m1strap 13.875 $y(t1) 14.185 $y(sw)
+    set fb_sw [pin i1n.$c R]
+    set fbn_sw [pin i1n.$c T]
+
+    # cascodes, feedback source and its switches
+    place p3.$c pfet 4 1 8.0 $y(ps1)
+    place p4.$c pfet 4 1 11.2 $y(ps1)
+    place m7.$c pfet 0.42 0.5 13.2 [expr {$y(ps1) + 1}]
+    place m8.$c pfet 0.42 0.5 13.2 [expr {$y(ps1) - 1}]
+    place m6.$c pfet 4 8 18.5 $y(ps1)
+    place i1p.$c pfet 0.84 0.15 23.7 $y(ps1)
+    m1strap 11.73 [expr {$y(ps1) + 0.84}] 12.92 [expr {$y(ps1) + 1.16}]
+    foreach dy {1 -1} {m1strap 13.48 [expr {$y(ps1) + $dy - 0.16}] 14.47 [expr {$y(ps1) + $dy + 0.16}]}
+    m1strap 22.53 [expr {$y(ps1) - 0.16}] 23.595 [expr {$y(ps1) + 0.16}]
+    m1strap 22.65 [expr {$y(ps1) - 0.16}] 23.05 $y(n1)
+    set ::pcas_pins [list [pin p3.$c B] [pin p4.$c B]]
+    set ::vfb_pin [pin m6.$c B]
+    set s1 [pin p3.$c L]; stack {*}$s1
+    set s2 [pin p4.$c L]; stack {*}$s2
+    set g_ps [pin p3.$c R]; stack {*}$g_ps
+    set vi_ps [pin p4.$c R]
+    set p [pin m8.$c L]; m2v [lindex $p 0] $y(t3) [lindex $p 1]; via1 [lindex $p 0] $y(t3)
+    set fbn [pin i1p.$c T]; stack {*}$fbn
+    net $y(fb) [list [pin m8.$c B] [pin i1p.$c R]] [list [lx 18.0]]
+    net $y(fbn) [list [pin m7.$c T]] [list [lindex $fbn 0]]
+
+    # output mirror
+    set xs {6.0 8.0 10.0 12.0 14.6}
+    foreach name {m3 m4a m4b m4c m5} x $xs {place $name.$c pfet 4 1 $x $y(ps2)}
+    m1strap 5.52 [expr {$y(ps2) + 2.16}] 15.08 [expr {$y(ps2) + 2.39}]
+    m1strap 5.24 [expr {$y(ps2) + 1.9}] 5.62 [expr {$y(ps2) + 2.39}]
+    foreach {x1 x2} {6.53 7.47 8.53 9.47 10.53 11.47} {
+        m1strap $x1 [expr {$y(ps2) - 0.16}] $x2 [expr {$y(ps2) + 0.16}]
+    }
+    foreach {x1 x2} {6.74 7.26 10.74 11.26 15.22 15.55} {m1strap $x1 $y(n1) $x2 $y(ps2)}
+    set cmp1 [list [lx 9.0] $y(ps2)]; via1 {*}$cmp1
+    net $y(cmp) [list $cmp1 [pin m4c.$c R]] [list [lx 12.89]]
+    set d2_gate [list [lx 12.0] [expr {$y(ps2) + 2.275}]]; via1 {*}$d2_gate
+    net $y(d2) [list $d2_gate] [list [lx 17.0]]
+    set ::iwin_pin [pin m5.$c L]
+
+    # switch channel and the columns
+    net $y(c2a) [list $g_sw] [list [lx 8.89]]
+    net $y(c2a) [list $d2_sw] [list [lx 17.0]]
+    net $y(c2b) [list $fb_sw] [list [lx 18.0]]
+    net $y(c2c) [list $fbn_sw] [list [lindex $fbn 0]]
+    m4v [lx 4.81] $y(park) [expr {$side eq "a" ? $y(mp2) : $y(mp4)}]
+    m4v [lx 8.89] $y(c2a) [expr {$side eq "a" ? $y(mp2) : $y(mp5)}]
+    m4v [lx 17.0] $y(c2a) $y(d2)
+    m4v [lx 18.0] $y(c2b) $y(fb)
+    m4v [lindex $fbn 0] $y(c2c) $y(top)
+    m4v [lx 12.89] $y(cmp) $y(top)
+    m4v [lindex $s1 0] $y(ps1) [expr {$side eq "a" ? $y(mp0) : $y(mp3)}]
+    m4v [lindex $s2 0] $y(ps1) [expr {$side eq "a" ? $y(mp1) : $y(mp4)}]
+    set ::vi_ps $vi_ps
+    set ::ports($c) [list [lindex $fbn 0] [lx 12.89]]
+    set ::mirror 0
+    set ::origin 0.0
+}
+
+# The m1 fingers run a b b a in each group, with dummy rows above and below
+# and one dummy at each end. v_c is the line that joins their gate contacts,
+# fed by the tail at the centre, so it runs the array once, symmetric.
+proc draw_m1_rows {} {
+    global y
+    for {set i 0} {$i < 18} {incr i} {
+        set x [expr {6.75 + 13.5 * $i}]
+        place m1d$i nfet 2 8 $x $y(m1d); ring m1d$i
+        rect m1 [expr {$x - 1}] [expr {$y(t2) - 0.2}] [expr {$x + 1}] [expr {$y(m1d) - 1.16}]
+        place m1u$i nfet 2 8 $x $y(m1u); ring m1u$i
+        rect m1 [expr {$x - 1}] [expr {$y(m1u) + 1.16}] [expr {$x + 1}] [expr {$y(t3) + 0.2}]
+        if {$i == 0 || $i == 17} {
+            place m1e$i nfet 2 8 $x $y(m1); ring m1e$i
+            rect m1 [expr {$x - 1}] [expr {$y(m1d) + 1.16}] [expr {$x + 1}] [expr {$y(m1) - 1.16}]
+        }
+    }
+    for {set k 0} {$k < 4} {incr k} {
+        foreach local {6.75 20.25 33.75 47.25} side {a b b a} drain {R R L L} n {1 2 3 4} {
+            set c [expr {2 * $k + ($side eq "b")}]
+            set source [expr {$drain eq "R" ? "L" : "R"}]
+            place m1.$c.$n nfet 2 8 [expr {[group_x $k] + $local}] $y(m1)
+            lappend ::vi_m1($c) [pin m1.$c.$n $drain]
+            set s [pin m1.$c.$n $source]
+            set below [pin m1d[expr {4 * $k + $n}] $source]
+            m2v [lindex $s 0] [lindex $below 1] [lindex $s 1]
+        }
+    }
+    rect m1 [expr {20.25 - 3.98}] [expr {$y(vc) - 0.115}] [expr {222.75 + 3.98}] [expr {$y(vc) + 0.115}]
+}
+
+# The mirror pairs run a1 a2 b1 b2 b2 b1 a2 a1 in each group, between the
+# park diodes xp5 of the two cells, with dummy rows above and below.
+proc draw_mirror_rows {} {
+    global y
+    for {set m 0} {$m < 50} {incr m} {
+        set x [expr {11.25 + 4.5 * $m}]
+        foreach row {mpd mpu} rail_low {n2 n4} rail_high {n3 n5} {
+            place $row$m pfet 3 12 $x $y($row) 1; ring $row$m
+            rect m1 [expr {$x - 1}] [expr {$y($rail_low) - 0.2}] [expr {$x + 1}] [expr {$y($row) - 6.03}]
+            rect m1 [expr {$x - 1}] [expr {$y($row) + 6.03}] [expr {$x + 1}] [expr {$y($rail_high) + 0.2}]
+        }
+    }
+    foreach m {0 49} {
+        set x [expr {11.25 + 4.5 * $m}]
+        place mpe$m pfet 3 12 $x $y(mp) 1; ring mpe$m
+        rect m1 [expr {$x - 1}] [expr {$y(n3) - 0.2}] [expr {$x + 1}] [expr {$y(mp) - 6.03}]
+        rect m1 [expr {$x - 1}] [expr {$y(mp) + 6.03}] [expr {$x + 1}] [expr {$y(n4) + 0.2}]
+    }
+    set owners {a5 a5 a1 a2 b1 b2 b2 b1 a2 a1 b5 b5}
+    for {set k 0} {$k < 4} {incr k} {
+        set x0 [group_x $k]
+        set drains [dict create]
+        for {set i 0} {$i < 12} {incr i} {
+            set owner [lindex $owners $i]
+            set x [expr {$x0 + 2.25 + 4.5 * $i}]
+            set name mp.$k.$i
+            place $name pfet 3 12 $x $y(mp) 1
+            rect m1 [expr {$x - 1.2}] [expr {$y(mp) + 6.03}] [expr {$x + 1.2}] [expr {$y(n4) + 0.2}]
+            dict lappend drains $owner [pin $name L]
+            if {[string index $owner 1] eq "5"} {
+                set sx [expr {$i % 2 ? 1 : -1}]
+                rect m1 [expr {$x + $sx * 1.3}] [expr {$y(mp) - 6.26}] [expr {$x + $sx * 1.89}] [expr {$y(mp) - 5.9}]
+            }
+        }
+        # gate runs
+        foreach {first last} {0 1 2 3 4 7 8 9 10 11} {
+            rect m1 [expr {$x0 + 2.25 + 4.5 * $first - 1.89}] [expr {$y(mp) - 0.15}] \
+                [expr {$x0 + 2.25 + 4.5 * $last + 1.89}] [expr {$y(mp) + 0.15}]
+        }
+        set ga1 [pin mp.$k.2 T]
+        set ga2 [pin mp.$k.9 B]
+        set gb [pin mp.$k.7 B]
+        net $y(mp0) [dict get $drains a1] [list [expr {$x0 + 7.11}]]
+        net $y(mp1) [dict get $drains a2] [list [expr {$x0 + 10.31}]]
+        net $y(mp2) [list $ga1 $ga2] [list [expr {$x0 + 8.89}]]
+        net $y(mp2) [dict get $drains a5] [list [expr {$x0 + 4.81}]]
+        net $y(mp3) [dict get $drains b1] [list [expr {$x0 + 54 - 7.11}]]
+        net $y(mp4) [dict get $drains b2] [list [expr {$x0 + 54 - 10.31}]]
+        net $y(mp4) [dict get $drains b5] [list [expr {$x0 + 54 - 4.81}]]
+        net $y(mp5) [list $gb] [list [expr {$x0 + 54 - 8.89}]]
+    }
+}
+
+# tail and mode inverters, in the gaps between groups
+proc draw_core_devices {} {
+    global y
+    set x1 [group_x 1]; set x2 [group_x 2]
+
+    # cal inverter
+    place ci_n nfet 0.42 0.15 $x1 $y(zone)
+    place ci_p pfet 0.84 0.15 $x1 $y(ps1)
+    rect m1 [expr {$x1 - 0.625}] $y(t3) [expr {$x1 - 0.315}] $y(zone)
+    rect m1 [expr {$x1 - 0.625}] $y(ps1) [expr {$x1 - 0.315}] $y(n1)
+    set top [pin ci_p B]
+    pin ci_n B; pin ci_n T
+    m2v $x1 $y(cal) [lindex $top 1]
+    via2 $x1 $y(cal)
+    set out [pin ci_p R]; pin ci_n R
+    m2v [lindex $out 0] $y(caln) [lindex $out 1]
+    via2 [lindex $out 0] $y(caln)
+
+    # tail and wta_rst inverter
+    place xt2 nfet 2 8 [expr {$x2 - 5.8}] $y(zone)
+    place xt1 nfet 0.42 0.5 [expr {$x2 - 0.64}] $y(zone)
+    rect m1 [expr {$x2 - 5.8 - 4.55}] $y(t3) [expr {$x2 - 5.8 - 4.24}] $y(zone)
+    rect m1 [expr {$x2 - 5.8 + 4.03}] [expr {$y(zone) - 0.16}] [expr {$x2 - 0.92}] [expr {$y(zone) + 0.16}]
+    set p [pin xt1 R]
+    m2v $x2 $y(vc) [lindex $p 1]; via1 $x2 $y(vc)
+    set ::vtail [pin xt2 T]
+    place ri_n nfet 0.42 0.15 [expr {$x2 + 3.0}] $y(zone)
+    place ri_p pfet 0.84 0.15 [expr {$x2 + 3.0}] $y(ps1)
+    rect m1 [expr {$x2 + 2.375}] $y(t3) [expr {$x2 + 2.685}] $y(zone)
+    rect m1 [expr {$x2 + 2.375}] $y(ps1) [expr {$x2 + 2.685}] $y(n1)
+    set top [pin ri_p B]; set bottom [pin ri_n T]
+    m2v [lindex $top 0] [lindex $bottom 1] [lindex $top 1]
+    set ::wta_rst $top
+    set out [pin ri_p R]; set low [pin ri_n R]
+    m2v [lindex $out 0] $y(va) [lindex $out 1]
+    net $y(va) [list [pin xt1 B] [list [lindex $out 0] $y(va)]]
+}
+
+# ties
+proc draw_ties {} {
+    global y width
+    foreach r {t0 t1 t2 t3} {hrail p $y($r) 0.5 [expr {$width - 0.5}]}
+    foreach r {n1 n2 n3 n4 n5} {hrail n $y($r) 0.5 [expr {$width - 0.5}]}
+    foreach x {0.75 242.25} {
+        tap p [expr {$x - 0.25}] $y(t0) [expr {$x + 0.25}] $y(t3) 0.5
+        tap n [expr {$x - 0.25}] $y(n1) [expr {$x + 0.25}] $y(n5) 0.5
+    }
+    for {set k 0} {$k <= 8} {incr k} {
+        set x [expr {13.5 + 27.0 * $k}]
+        tap p [expr {$x - 0.25}] $y(t0) [expr {$x + 0.25}] $y(t1) 0.5
+    }
+    rect nwell 0 [expr {$y(pcas)}] $width $y(top)
+}
+
+# draw
+draw_ties
+for {set k 0} {$k < 4} {incr k} {
+    foreach side {a b} {
+        draw_cell $k $side
+        set c [expr {2 * $k + ($side eq "b")}]
+        lappend cal_all {*}$cal_pins
+        lappend caln_all $caln_pin
+        lappend ncas_all $ncas_pin
+        lappend pcas_all {*}$pcas_pins
+        lappend vfb_all $vfb_pin
+        lappend iwin_all $iwin_pin
+        set vi_pin($c) $vi_ps
+        set in_at($c) $in_label
+    }
+}
+draw_m1_rows
+draw_mirror_rows
+draw_core_devices
+
+# v_i, with its port for the trim dac on the damping capacitor's top plate
+for {set c 0} {$c < 8} {incr c} {
+    set k [expr {$c / 2}]
+    set b [expr {$c % 2}]
+    set level [expr {$b ? $y(vb) : $y(va)}]
+    set x [expr {[group_x $k] + ($b ? 40.5 : 13.5)}]
+    cap [expr {$x + 0.73}] $y(vc)
+    set via [expr {$x + 1.17}]
+    via1 $via $y(vc); via2 $via $y(vc)
+    rect m4 [expr {$x - 0.3}] $y(vc) [expr {$x + 0.3}] $level
+    net $level [concat $vi_m1($c) [list $vi_pin($c)]] [list $x]
+    set vi_label($c) [list $x [expr {$y(vc) + 2.0}]]
+}
+
+# bias and mode lines
+set left 1.5; set right [expr {$width - 1.5}]
+foreach {name points} [list cal $cal_all caln $caln_all ncas $ncas_all pcas $pcas_all vfb $vfb_all iwin $iwin_all] {
+    link $y($name) {*}$points
+    track $y($name) [list $left $right]
+}
+track $y(vref) [list $left $right]
+
+# ports, in subcircuit order
+proc port_label {name layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+    port make
+}
+port_label vdd m1 2.0 $y(n1)
+port_label vss m1 2.0 $y(t1)
+for {set c 0} {$c < 8} {incr c} {port_label in$c m4 {*}$in_at($c)}
+for {set c 0} {$c < 8} {incr c} {port_label v_i$c m4 {*}$vi_label($c)}
+for {set c 0} {$c < 8} {incr c} {port_label cmp$c m4 [lindex $ports($c) 1] [expr {$y(top) - 0.3}]}
+for {set c 0} {$c < 8} {incr c} {port_label fb_n$c m4 [lindex $ports($c) 0] [expr {$y(top) - 0.3}]}
+port_label iwin m3 2.0 $y(iwin)
+port_label v_fb m3 2.0 $y(vfb)
+port_label v_pcas m3 2.0 $y(pcas)
+port_label v_ncas m3 2.0 $y(ncas)
+port_label v_tail m2 {*}$vtail
+port_label v_ref m3 2.0 $y(vref)
+port_label cal m3 2.0 $y(cal)
+port_label wta_rst m2 {*}$wta_rst
+
+gds write build/layout/wta_core.gds
+quit -noprompt
