@@ -106,7 +106,7 @@ proc cal::parse {output} {
         residual_pp_pct [dict get $found residual_pp_pct]]
 }
 
-proc cal::write_params {path offsets weights sinks {band {}}} {
+proc cal::write_params {path offsets weights sinks level fall {band {}}} {
     if {[llength $offsets] != 8 || [llength $sinks] != 8 || [llength $weights] != 8} {
         error "cal: eight offsets, weight lists and sinks are needed"
     }
@@ -115,10 +115,16 @@ proc cal::write_params {path offsets weights sinks {band {}}} {
             error "cal: every weight list needs four bits, got '$row'"
         }
     }
-    foreach value [concat $offsets $sinks {*}$weights $band] {
+    foreach value [concat $offsets $sinks {*}$weights [list $level $fall] $band] {
         if {![string is double -strict $value]} {
             error "cal: '$value' is not a number"
         }
+    }
+    if {$level <= 0} {
+        error "cal: calibration level $level is not positive"
+    }
+    if {$fall <= 0} {
+        error "cal: flag fall delay $fall is not positive"
     }
 
     set lines {}
@@ -129,6 +135,7 @@ proc cal::write_params {path offsets weights sinks {band {}}} {
         }
         lappend lines "sink $k [lindex $sinks $k]"
     }
+    lappend lines "cal_level $level" "flag_fall_ns $fall"
     if {$band ne ""} {
         lappend lines "band $band"
     }

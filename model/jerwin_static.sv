@@ -9,11 +9,15 @@ module jerwin_static;
     real weight [32];
     real sink   [8];
     real band;
+    real cal_level;
+    real flag_fall_ns;
 
     bit have_offset [8];
     bit have_weight [32];
     bit have_sink   [8];
     bit have_band;
+    bit have_cal_level;
+    bit have_flag_fall;
     bit loaded;
 
     logic        clk;
@@ -156,6 +160,20 @@ module jerwin_static;
                     $fatal(1, "params %s line %0d: band given twice", path, line_number);
                 band = first.atoreal();
                 have_band = 1;
+            end else if (keyword == "cal_level") begin
+                if (count != 2 || !is_real(first) || first.atoreal() <= 0.0)
+                    $fatal(1, "params %s line %0d: expected 'cal_level RATIO' with RATIO > 0", path, line_number);
+                if (have_cal_level)
+                    $fatal(1, "params %s line %0d: cal_level given twice", path, line_number);
+                cal_level = first.atoreal();
+                have_cal_level = 1;
+            end else if (keyword == "flag_fall_ns") begin
+                if (count != 2 || !is_real(first) || first.atoreal() <= 0.0 || first.atoreal() >= PERIOD / 2)
+                    $fatal(1, "params %s line %0d: expected 'flag_fall_ns DELAY' with 0 < DELAY < %0.0f", path, line_number, PERIOD / 2);
+                if (have_flag_fall)
+                    $fatal(1, "params %s line %0d: flag_fall_ns given twice", path, line_number);
+                flag_fall_ns = first.atoreal();
+                have_flag_fall = 1;
             end else begin
                 $fatal(1, "params %s line %0d: unknown line '%s'", path, line_number, keyword);
             end
@@ -172,6 +190,10 @@ module jerwin_static;
                 if (!have_weight[4*k + b])
                     $fatal(1, "params %s: no weight for cell %0d bit %0d", path, k, b);
         end
+        if (!have_cal_level)
+            $fatal(1, "params %s: no cal_level", path);
+        if (!have_flag_fall)
+            $fatal(1, "params %s: no flag_fall_ns", path);
     endtask
 
     // static network
@@ -183,8 +205,12 @@ module jerwin_static;
         return total;
     endfunction
 
+    // The dac removes a fixed current, so at the calibration level its
+    // weights, in percent of that level, are larger by 1 / cal_level.
     function automatic real strength(int k);
-        return -offset[k] - trim_weight(k) + ((cal === 1'b1) ? sink[k] : 0.0);
+        if (cal === 1'b1)
+            return -offset[k] - trim_weight(k) / cal_level + sink[k];
+        return -offset[k] - trim_weight(k);
     endfunction
 
     // a small margin keeps decimal inputs that sit exactly on the band edge inside it
@@ -215,8 +241,38 @@ module jerwin_static;
         return candidate;
     endfunction
 
+    // Flags fall flag_fall_ns after wta_rst rises, as the network's do, so
+    // they never change in the step of the falling clock edge that samples them.
     always @(code, cal, wta_rst, thr_low, loaded)
-        flag = decide();
+        if (wta_rst !== 1'b1)
+            flag = decide();
+
+    always @(posedge wta_rst) begin
+        #(flag_fall_ns);
+        if (wta_rst === 1'b1)
+            flag = '0;
+    end
+
+    // sampling check
+    realtime flag_change = -1.0;
+    realtime clock_fall  = -2.0;
+    logic [7:0] flag_before;
+
+    always @(flag) begin
+        flag_change = $realtime;
+        if (flag_change == clock_fall)
+            $fatal(1, "timing: flags changed in the step of the falling clock edge at %0t", $realtime);
+    end
+
+    always @(negedge clk) begin
+        clock_fall = $realtime;
+        if (clock_fall == flag_change)
+            $fatal(1, "timing: flags changed in the step of the falling clock edge at %0t", $realtime);
+        flag_before = flag;
+        #1;
+        if (rst_n === 1'b1 && dut.flag_q !== flag_before)
+            $fatal(1, "timing: flag_q %b at %0t, flags before the edge %b", dut.flag_q, $realtime, flag_before);
+    end
 
     // reset is released in the middle of a decision window, away from both edges
     initial begin

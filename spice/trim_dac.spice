@@ -2,7 +2,7 @@
 
 .subckt trim_dac vdd vss v_i v_dac b0 b1 b2 b3
 
-* current units, w=2 l=20 at 0.385 nA each
+* current units, w=2 l=20 at about 0.41 nA each, 2% of 20 nA at the pin
 * Bit k is 2^k repeated units. One draw a unit of 40 um2 keeps every code
 * step, carries included, near 0.05 lsb of sigma.
 xu0_0 d0 v_dac vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58

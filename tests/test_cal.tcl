@@ -115,6 +115,29 @@ proc cal_test::all {trace first last expected} {
     return 1
 }
 
+# the model with a deliberate test bug, applied to a copy
+proc cal_test::patched {name params} {
+    variable cases
+    variable scratch
+
+    set directory [file join $scratch $name]
+    file mkdir $directory
+    set model [file join $directory jerwin_static.sv]
+    set patch [file join $cases $name.patch]
+    if {[catch {exec [cal::tool patch] -s -o $model [file join $::root model jerwin_static.sv] $patch 2>@1} output]} {
+        error "patch: $output"
+    }
+    set image [file join $directory jerwin_static.vvp]
+    set sources [list [file join $::root rtl jerwin_cal.sv] $model]
+    if {[catch {exec [cal::tool iverilog] -g2012 -o $image {*}$sources 2>@1} output]} {
+        error "patched: iverilog failed: $output"
+    }
+    if {[catch {exec [cal::tool vvp] -n $image +params=[file join $cases $params.params] 2>@1} output]} {
+        error "cal: vvp failed: $output"
+    }
+    return [cal::parse $output]
+}
+
 proc cal_test::with_path {path script} {
     set saved $::env(PATH)
     set ::env(PATH) $path
@@ -166,6 +189,27 @@ check cal.sink_low {
     cal_test::expect [cal_test::model sink_low] 25 1 0 0 {2 2 2 2 1 2 2 2} 2.0
 }
 
+# calibration level: the dac weights are larger by 1 / cal_level during
+# calibration, while the residual is taken at the operating level
+check cal.level_half {
+    cal_test::expect [cal_test::model level_half] 25 1 0 0 {2 2 2 1 2 2 2 2} 3.0
+}
+check cal.level_double {
+    cal_test::expect [cal_test::model level_double] 68 1 0 0 {6 6 6 1 5 5 5 5} 5.0
+}
+check_error cal.missing_cal_level {cal_test::model missing_cal_level} "*no cal_level*"
+check_error cal.bad_cal_level {cal_test::model bad_cal_level} "*line 49: expected 'cal_level RATIO' with RATIO > 0*"
+check_error cal.zero_cal_level {cal_test::model zero_cal_level} "*line 49: expected 'cal_level RATIO' with RATIO > 0*"
+
+# flag timing: flags fall a measured delay after wta_rst rises, never in the
+# step of the falling clock edge that samples them
+check_error cal.missing_flag_fall {cal_test::model missing_flag_fall} "*no flag_fall_ns*"
+check_error cal.zero_flag_fall {cal_test::model zero_flag_fall} "*line 50: expected 'flag_fall_ns DELAY'*"
+check_error cal.bad_flag_fall {cal_test::model bad_flag_fall} "*line 50: expected 'flag_fall_ns DELAY'*"
+check_error cal.same_step_flags {
+    cal_test::patched same_step_flags nominal
+} "*timing: flags changed in the step of the falling clock edge*"
+
 # clock limit
 check cal.limit_at_done {
     cal_test::expect [cal_test::model nominal +max_clocks=14] 14 1 0 0 {1 1 1 1 1 1 1 1} 0.0
@@ -216,7 +260,7 @@ check_error cal.parse_empty {cal::parse ""} "*no 'cal_clocks' line*"
 check cal.write_params {
     file mkdir $cal_test::scratch
     set path [file join $cal_test::scratch written.params]
-    cal::write_params $path {0 0 0 0 0 0 0 0} [lrepeat 8 {2 4 8 16}] {0 0 0 0 0 0 0 0}
+    cal::write_params $path {0 0 0 0 0 0 0 0} [lrepeat 8 {2 4 8 16}] {0 0 0 0 0 0 0 0} 1 1000
     set channel [open $path]
     set written [read $channel]
     close $channel
@@ -227,22 +271,38 @@ check cal.write_params {
 }
 check cal.write_band {
     set path [file join $cal_test::scratch band.params]
-    cal::write_params $path {0 1 2 3 4 5 6 7} [lrepeat 8 {2 4 8 16}] {0 0 0 0 0 0 0 -1.5} 50
+    cal::write_params $path {0 1 2 3 4 5 6 7} [lrepeat 8 {2 4 8 16}] {0 0 0 0 0 0 0 -1.5} 0.9385 1250.5 50
     set channel [open $path]
     set lines [split [string trimright [read $channel]] \n]
     close $channel
     expr {[lindex $lines end] eq "band 50" && [lindex $lines 42] eq "offset 7 7"
-          && [lindex $lines end-1] eq "sink 7 -1.5" && [llength $lines] == 49}
+          && [lindex $lines end-3] eq "sink 7 -1.5" && [lindex $lines end-2] eq "cal_level 0.9385"
+          && [lindex $lines end-1] eq "flag_fall_ns 1250.5" && [llength $lines] == 51}
+}
+check cal.write_level_read {
+    set offsets {0 0 0 5 0 0 0 0}
+    set path [file join $cal_test::scratch level.params]
+    cal::write_params $path $offsets [lrepeat 8 {2 4 8 16}] {0 0 0 0 0 0 0 0} 0.5 1000
+    cal_test::expect [cal::run $path $cal_test::workdir] 25 1 0 0 {2 2 2 1 2 2 2 2} 3.0
 }
 check_error cal.write_short {
-    cal::write_params [file join $cal_test::scratch short.params] {0 0 0 0 0 0 0} [lrepeat 8 {2 4 8 16}] {0 0 0 0 0 0 0 0}
+    cal::write_params [file join $cal_test::scratch short.params] {0 0 0 0 0 0 0} [lrepeat 8 {2 4 8 16}] {0 0 0 0 0 0 0 0} 1 1000
 } "*eight offsets*"
 check_error cal.write_three_bits {
-    cal::write_params [file join $cal_test::scratch short.params] {0 0 0 0 0 0 0 0} [lreplace [lrepeat 8 {2 4 8 16}] 2 2 {2 4 8}] {0 0 0 0 0 0 0 0}
+    cal::write_params [file join $cal_test::scratch short.params] {0 0 0 0 0 0 0 0} [lreplace [lrepeat 8 {2 4 8 16}] 2 2 {2 4 8}] {0 0 0 0 0 0 0 0} 1 1000
 } "*four bits*"
 check_error cal.write_text {
-    cal::write_params [file join $cal_test::scratch short.params] {0 0 0 0 0 0 0 0} [lrepeat 8 {2 4 8 16}] {0 0 0 0 0 0 0 0} wide
+    cal::write_params [file join $cal_test::scratch short.params] {0 0 0 0 0 0 0 0} [lrepeat 8 {2 4 8 16}] {0 0 0 0 0 0 0 0} 1 1000 wide
 } "*'wide' is not a number*"
+check_error cal.write_level_text {
+    cal::write_params [file join $cal_test::scratch short.params] {0 0 0 0 0 0 0 0} [lrepeat 8 {2 4 8 16}] {0 0 0 0 0 0 0 0} 0.94x 1000
+} "*'0.94x' is not a number*"
+check_error cal.write_level_zero {
+    cal::write_params [file join $cal_test::scratch short.params] {0 0 0 0 0 0 0 0} [lrepeat 8 {2 4 8 16}] {0 0 0 0 0 0 0 0} 0 1000
+} "*calibration level 0 is not positive*"
+check_error cal.write_fall_zero {
+    cal::write_params [file join $cal_test::scratch short.params] {0 0 0 0 0 0 0 0} [lrepeat 8 {2 4 8 16}] {0 0 0 0 0 0 0 0} 1 0
+} "*flag fall delay 0 is not positive*"
 
 # missing tools
 check_error cal.no_iverilog {
