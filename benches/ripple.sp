@@ -4,11 +4,11 @@ jerwin ripple: square supply ripple with the challengers 2% below the winner
 
 .param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=0
 
-* settle to 50 us, reference to 70 us, then ripple for 20 periods or 20 us
-.param ripple_start=70u
+* settle to 10 us, reference to 30 us, then ripple for 20 periods or 20 us
+.param ripple_start=30u
 .param ripple_time={max(20u, 20 / ripple_hz)}
 .csparam tstop={ripple_start + ripple_time + 1u}
-.csparam tmax={1 / (50 * ripple_hz)}
+.csparam tmax={1 / (25 * ripple_hz)}
 
 * supply: vdd, then a square wave about vdd whose mean stays vdd, so that
 * the start of the ripple is no step of the mean supply
@@ -30,14 +30,23 @@ iin5 in5 0 19.6n
 iin6 in6 0 19.6n
 iin7 in7 0 19.6n
 
+* winner's current, read from a replica of cell 3's output diode
+* The drawn core renumbers its devices, so the replica takes the gate and
+* drain voltage of the winner's diode from its net through two sensing
+* sources and carries its current in vreplica.
+egate replica_g 0 xdut.xcore.xcell3_d2 0 1
+edrain replica_d 0 xdut.xcore.xcell3_d2 0 1
+vreplica replica_d replica_m 0
+xreplica replica_m replica_g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
 .control
 set num_threads=1
 save v(flag0) v(flag1) v(flag2) v(flag3) v(flag4) v(flag5) v(flag6) v(flag7)
-save @m.xdut.xcore.xcell3.xm2.msky130_fd_pr__nfet_01v8[id]
+save i(vreplica)
 tran $&tmax $&tstop 0 $&tmax
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata ripple.txt v(flag0) v(flag1) v(flag2) v(flag3) v(flag4) v(flag5) v(flag6) v(flag7) @m.xdut.xcore.xcell3.xm2.msky130_fd_pr__nfet_01v8[id]
+wrdata ripple.txt v(flag0) v(flag1) v(flag2) v(flag3) v(flag4) v(flag5) v(flag6) v(flag7) i(vreplica)
 .endc
 .end

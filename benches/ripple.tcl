@@ -5,11 +5,11 @@ source [file join $root tcl measure.tcl]
 set wave [wave::read [file join $env(SIGNOFF_DIR) ripple.txt]]
 set time [wave::column $wave time]
 set flags [wave::flags $wave]
-set winner [wave::column $wave @m.xdut.xcore.xcell3.xm2.msky130_fd_pr__nfet_01v8\[id\]]
+set winner [wave::column $wave i(vreplica)]
 
 # timing of the deck
-set reference_start 50e-6
-set ripple_start 70e-6
+set reference_start 10e-6
+set ripple_start 30e-6
 set frequency [measure::number ripple_hz $env(SIGNOFF_RIPPLE_HZ)]
 if {$frequency <= 0} {
     error "ripple frequency $frequency is not positive"

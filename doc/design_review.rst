@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and a second reading of the plan added three
-cases. Each row gives the failing case, its severity, the fix or the reason
+cases. Rows 12 to 18 come from the review of the first whole circuit, and
+row 19 from a failure met while closing them. Each row gives the failing case, its severity, the fix or the reason
 for none, and the test or run that covers it. A row whose cover is not built
 yet names it and stands in signoff/pending.
 
@@ -89,8 +90,11 @@ yet names it and stands in signoff/pending.
        figure taken from iwin cannot see the winner lose current to a
        challenger 2% below.
      - serious
-     - The ripple figure is the winning cell's own M2 current, averaged over
-       each ripple period, against its average before the ripple.
+     - The ripple figure is the winning cell's own current, averaged over
+       each ripple period, against its average before the ripple. On the
+       drawn core it is read from a bench replica of the winner's output
+       diode, driven from that diode's net, because extraction renumbers the
+       devices.
      - ripple.iwin_dev_pct at every corner, both frequencies.
    * - 10
      - Sweeps from 0 to +35% record the natural winner's switch point as 0,
@@ -114,3 +118,70 @@ yet names it and stands in signoff/pending.
        at ss_cold. These figures
        include the 20 pA bisection step of each switch point, which alone
        can give 0.05 LSB.
+   * - 12
+     - The winner's v_i and v_c loop, with C(v_c) about forty times C(v_i),
+       peaks 11 to 13 dB near 470 kHz from the winning input to v_c, and
+       1 MHz supply ripple sits near the resonance.
+     - serious
+     - A 1.5 um by 1.5 um MIM capacitor (about 5 fF) from v_i to v_c in
+       every cell. The peak is gone at every corner, at 20 and 40 nA.
+     - stability row (stability.peaking_db) at every corner on the
+       extracted core; selection and ripple rows at every corner.
+   * - 13
+     - The feedback is a fixed 5 nA unit, so a holder at 10 nA yields only
+       to a 57% lead, outside 10 to 40%.
+     - moderate
+     - None in the circuit. The row holds at the 20 nA operating level,
+       and every current of the IP scales with ibias, so a system that
+       moves its level moves ibias with it.
+     - make hysteresis-levels (holder at 10, 20 and 40 nA, ibias fixed and
+       scaled), recorded in the datasheet.
+   * - 14
+     - The residual row has little margin, with the LSB at the pin 2.04 to
+       2.28% and a reference sink spread of 0.7%.
+     - moderate
+     - Reference sinks of forty 1 um by 20 um devices in series, and the LSB
+       centred at 2.0% of 20 nA at typical by the DAC line.
+     - calibration_residual at every corner; the resolution bench prints
+       each sample's mean LSB and sink spread.
+   * - 15
+     - A full common-centroid interleave of the eight M1 devices runs each
+       v_i 250 to 300 um, which adds about 40 fF and pushes the selection
+       time at ss_cold towards 20 us.
+     - moderate
+     - Cells are interleaved in pairs of neighbours, with M2, the feedback
+       switch, the output cascode and the v_i port at M1. Each v_i runs 45
+       to 60 um.
+     - core bench (C(v_i) printed, 11 to 13 fF of wiring) and
+       core_selection; selection_time at ss_cold on the extracted core.
+   * - 16
+     - Calibration runs at the iref level and operation at the sensor
+       level, so a fixed DAC current trims by a different share in use.
+     - moderate
+     - The resolution bench measures the ratio of the reference sink's
+       current to the mirror's normal-mode current and the calibration
+       model scales the DAC weights by it. iref must match the sensors'
+       operating level.
+     - resolution bench, which prints the ratio of each sample.
+   * - 17
+     - The static model's flags fall in the time step in which wta_rst
+       rises at the falling clock edge, where the controller samples them.
+     - moderate
+     - The model's flags fall a delay after wta_rst, measured on the
+       network in each resolution run.
+     - tests/test_cal.tcl, with a model whose flags fall in the same step.
+   * - 18
+     - The clean-clone CI took 389 CPU-minutes against a budget of 200,
+       most of it in bisection operating points of the resolution bench.
+     - serious
+     - The resolution bench reads each DAC bit's current in one operating
+       point a cell in place of four bisections.
+     - the CI log's time and the CPU-minutes of each bench.
+   * - 19
+     - A holder at 30 nA whose input falls to 20 nA within 1 us, against a
+       challenger at 23 nA, loses its flag while v_c slews down on the
+       tail, and loses its feedback with it.
+     - serious
+     - A MIM capacitor of about 16 fF integrates each comparator input, so
+       the flag rides through the dip.
+     - function bench (the holder window ending at 680 us) at every corner.
