@@ -6,8 +6,8 @@ jerwin handover: a calibration raise hands the lead to a neighbour 0.25 lsb belo
 * rising clock edge, so cell 3 then leads by 0.75 lsb. The other six sit one
 * lsb below cell 2, as after their own raises. cal stays low and the sensors
 * stand in for the reference copies, because equal copies of iref cannot
-* give a quarter lsb.
-.param lsb=0.385n
+* give a quarter lsb. The lsb is the one measured at the pin at typical.
+.param lsb=0.41n
 .param code0=1 code1=1 code2=0 code3=0 code4=1 code5=1 code6=1 code7=1
 .csparam high={vdd}
 

@@ -425,3 +425,36 @@ proc measure::flagged {probe x} {
     }
     return [string is true $answer]
 }
+
+# capacitors of an extracted netlist on each named net, coupling included, in fF
+proc measure::net_capacitance_ff {path nets} {
+    set scale {a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    set total [dict create]
+    foreach net $nets {
+        dict set total $net 0.0
+    }
+    set channel [open $path r]
+    set count 0
+    while {[gets $channel line] >= 0} {
+        if {![string match -nocase {c*} $line]} {
+            continue
+        }
+        if {![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+([-+0-9.eE]+)([afpnum]?)\s*$} $line -> a b value unit]
+                || ![string is double -strict $value]} {
+            close $channel
+            return -code error "capacitor line not understood: $line"
+        }
+        set farad [expr {$value * ($unit eq "" ? 1.0 : [dict get $scale [string tolower $unit]])}]
+        foreach net [lsort -unique [list $a $b]] {
+            if {[dict exists $total $net]} {
+                dict set total $net [expr {[dict get $total $net] + $farad * 1e15}]
+            }
+        }
+        incr count
+    }
+    close $channel
+    if {$count == 0} {
+        return -code error "$path holds no capacitor, so it is not an extracted netlist"
+    }
+    return $total
+}

@@ -294,3 +294,27 @@ check_error measure.bisect.garbled_probe {
 check_error measure.bisect.empty_span {
     measure::bisect 27e-9 13e-9 5e-12 {test_measure::above 20e-9}
 } "*low < high*"
+
+# extracted capacitance of named nets
+set test_measure::netlists [file join $::root tests cases netlist]
+check measure.capacitance.known {
+    set result [measure::net_capacitance_ff [file join $test_measure::netlists two_nets.spice] {a b}]
+    expr {abs([dict get $result a] - 4.0) < 1e-9 && abs([dict get $result b] - 6.0) < 1e-9}
+}
+check measure.capacitance.order {
+    set result [measure::net_capacitance_ff [file join $test_measure::netlists two_nets.spice] {b a}]
+    expr {abs([dict get $result a] - 4.0) < 1e-9 && abs([dict get $result b] - 6.0) < 1e-9}
+}
+check measure.capacitance.absent_net {
+    set result [measure::net_capacitance_ff [file join $test_measure::netlists two_nets.spice] {a q}]
+    expr {[dict get $result q] == 0.0}
+}
+check_error measure.capacitance.garbled {
+    measure::net_capacitance_ff [file join $test_measure::netlists garbled.spice] {a b}
+} "*not understood*"
+check_error measure.capacitance.no_capacitor {
+    measure::net_capacitance_ff [file join $test_measure::netlists no_capacitor.spice] {a b}
+} "*no capacitor*"
+check_error measure.capacitance.missing_file {
+    measure::net_capacitance_ff [file join $test_measure::netlists absent.spice] {a b}
+} "*couldn't open*"
