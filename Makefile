@@ -29,16 +29,16 @@ hysteresis-levels: tools
 			--at holder_na=$$level --at ibias_na=$$level || exit 1; \
 	done
 
-crossings: tools
-	for corner in $(CROSSINGS); do \
-		signoff sim $(RECORDS) startup stability selection handover hysteresis --corner $$corner -j 2 \
-			--out build/crossings_$$corner || exit 1; \
-	done
+crossings: $(addprefix crossing-,$(CROSSINGS))
+
+crossing-%: tools layout
+	signoff sim $(RECORDS) startup stability selection handover hysteresis --corner $* -j 1 \
+		--out build/crossings_$*
 
 # drawn core, and its picture for the docs
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout:
+layout: tools
 	@test -f "$(MAGICRC)" || { echo "no magic setup for sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	@mkdir -p build/layout && rm -f build/layout/wta_core.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wta_core.tcl < /dev/null > build/layout.log 2>&1 || \
@@ -49,7 +49,7 @@ layout-plot: layout
 	klayout -zz -r layout/plot.py
 
 tools:
-	@for tool in signoff ngspice iverilog vvp tclsh; do \
+	@for tool in signoff ngspice iverilog vvp tclsh magic; do \
 		command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 

@@ -3,6 +3,7 @@ jerwin stability: ac from the winning input to v_c, the seven others 2% below
 .include benches/fixture.spice
 
 .param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=0
+.param input_na=20
 .param winner={input_na * 1n}
 .param other={0.98 * input_na * 1n}
 

@@ -11,9 +11,9 @@ iwin. While hyst_en is high the flagged cell also receives 5 nA of
 excitatory feedback, so the holder yields only to a challenger about 28%
 stronger (hysteresis bench at typical, in the signoff run of ``make test``).
 
-Every cell has a 4-bit trim DAC that sinks a nominal 0.385 nA per LSB
-(1.9% of 20 nA) from its input node. The codes come from a start-up calibration by
-jerwin_cal. While cal is high each mirror takes a copy of iref in place of
+Every cell has a 4-bit trim DAC that sinks about 0.41 nA per LSB (2% of
+20 nA, referred to the pin) from its input node. The codes come from a
+start-up calibration by jerwin_cal. While cal is high each mirror takes a copy of iref in place of
 its pin, the network is reset while the clock is low and decides while it
 is high, and the winner's code is raised by one. After eight successive
 distinct winners cal falls and done rises.
@@ -240,6 +240,42 @@ A decision with several flags counts as the lowest index. A decision with
 no flag raises nothing and sets thr_low for the next one, because three or
 more tied cells share the tail below the I_b/3 threshold.
 
+Hysteresis against the holder's level
+-------------------------------------
+
+The feedback is a fixed 5 nA unit of the bias master, so the lead at which
+the holder yields depends on the holder's level. Every current of the IP
+scales with ibias, so a system that moves its operating level should move
+ibias with it. The figures below come from ``make hysteresis-levels`` at
+typical, on the extracted core. Each is the mean of the two orders of the
+bench, which agree within 0.2%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - holder level
+     - ibias 20 nA
+     - ibias at the holder level
+   * - 10 nA
+     - 58.8%
+     - 35.8%
+   * - 20 nA
+     - 31.0%
+     - 31.0%
+   * - 40 nA
+     - 16.8%
+     - 28.3%
+
+Calibration level
+-----------------
+
+The reference sinks copy iref, and the DAC removes a fixed current, so a
+trim set at the iref level acts by a different share at the sensors' level.
+iref must therefore match the sensors' operating level. In the bench, with
+iref behind 1 GOhm, each cell's current on its sink is about 0.93 of its
+mirror current at 20 nA. The calibration model takes this ratio from each
+sample's resolution run.
+
 Limitations
 -----------
 
@@ -247,6 +283,6 @@ The DAC line carries about 30 pF of unit gates on 5 nA. By that estimate it
 needs about 2 ms after power-up to settle, and calibration must not start
 before then. This has not been simulated yet.
 
-Every figure above comes from schematic simulation with junction areas and
-estimated wire loads. The WTA core is not drawn yet, so no figure comes
-from an extracted layout.
+The WTA core is drawn and extracted (capacitance only). The bias
+generator, trim DACs and comparators stay schematic, with junction areas
+and estimated wire loads.

@@ -140,10 +140,12 @@ yet names it and stands in signoff/pending.
      - The residual row has little margin, with the LSB at the pin 2.04 to
        2.28% and a reference sink spread of 0.7%.
      - moderate
-     - Reference sinks of forty 1 um by 20 um devices in series, and the LSB
-       centred at 2.0% of 20 nA at typical by the DAC line.
-     - calibration_residual at every corner; the resolution bench prints
-       each sample's mean LSB and sink spread.
+     - Reference sinks of forty 1 um by 20 um devices in series, and a DAC
+       line of fourteen diode units, which centres the LSB near 2.0% of
+       20 nA at the pin at typical.
+     - calibration_residual at every corner. The resolution bench prints
+       each sample's mean LSB at the pin and sink spread (2.04 and 2.07%,
+       0.22 and 0.24% in two typical samples of a single run).
    * - 15
      - A full common-centroid interleave of the eight M1 devices runs each
        v_i 250 to 300 um, which adds about 40 fF and pushes the selection
@@ -158,24 +160,34 @@ yet names it and stands in signoff/pending.
      - Calibration runs at the iref level and operation at the sensor
        level, so a fixed DAC current trims by a different share in use.
      - moderate
-     - The resolution bench measures the ratio of the reference sink's
-       current to the mirror's normal-mode current and the calibration
-       model scales the DAC weights by it. iref must match the sensors'
-       operating level.
-     - resolution bench, which prints the ratio of each sample.
+     - The resolution bench measures the ratio of each cell's current on
+       its reference sink to its mirror current in normal mode, and the
+       calibration model scales the DAC weights by it while cal is high.
+       iref must match the sensors' operating level.
+     - resolution bench, which prints the ratio of each sample (about 0.93
+       with the bench's iref behind 1 GOhm).
    * - 17
      - The static model's flags fall in the time step in which wta_rst
        rises at the falling clock edge, where the controller samples them.
      - moderate
      - The model's flags fall a delay after wta_rst, measured on the
-       network in each resolution run.
-     - tests/test_cal.tcl, with a model whose flags fall in the same step.
+       network in each resolution run (about 9 us), and the model stops
+       with an error if its flags change in the step of a falling clock
+       edge.
+     - tests/test_cal.tcl, which applies a patch to a copy of the model so
+       that its flags fall in the same step, and expects that error.
    * - 18
      - The clean-clone CI took 389 CPU-minutes against a budget of 200,
        most of it in bisection operating points of the resolution bench.
      - serious
-     - The resolution bench reads each DAC bit's current in one operating
-       point a cell in place of four bisections.
+     - Every operating point started from zero, where Newton iteration
+       diverges on nodes that only off devices hold, and needed about 110
+       gmin steps after 100 failed direct iterations. The resolution bench
+       now skips the direct iterations, uses KLU, saves only the probed
+       nodes, reads each DAC bit's current at its switch in one operating
+       point a cell with the mirror gain measured in the same run, and
+       runs the bench copies of the sinks in a session of their own. A run
+       takes about 2.2 CPU-minutes at tt in place of 18.
      - the CI log's time and the CPU-minutes of each bench.
    * - 19
      - A holder at 30 nA whose input falls to 20 nA within 1 us, against a

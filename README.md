@@ -62,30 +62,51 @@ specification not built yet, are listed in signoff/pending.
 ## Use
 
 Two commands do all the set-up and work on a machine with the tools below.
+Both draw the WTA core first, because every bench simulates its extracted
+netlist.
 
 | command | what it does |
 |---|---|
 | `make` | runs the whole circuit at typical (the function bench) and prints its result |
 | `make test` | runs the Tcl procedure tests, then `signoff run` on every configuration in signoff/ |
 
-The project needs ngspice (45), Icarus Verilog (13), Tcl 8.6, GNU make, the
-SKY130 kit under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges
-every figure against the specification's locked limits. Only a run that
-ends in SIGNOFF PASS is signed off. Today's run ends in SIGNOFF OPEN, because
-the rows and parts in signoff/pending are not met or not built yet.
+Records that CI does not run are make targets as well.
+
+| command | what it does |
+|---|---|
+| `make layout` | draws the WTA core in Magic into build/layout/ |
+| `make layout-plot` | draws doc/wta_core_layout.png from that layout |
+| `make hysteresis-levels` | hysteresis with the holder at 10, 20 and 40 nA, with ibias fixed and scaled |
+| `make crossings` | the shortest bench of each block at the crossings of the corner ranges (doc/crossings.rst) |
+
+The project needs ngspice (45), Icarus Verilog (13), Magic, Netgen and
+KLayout, Tcl 8.6, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`,
+the sign-off tool that judges every figure against the specification's
+locked limits. Only a run that ends in SIGNOFF PASS is signed off. Today's
+run of signoff/jerwin.toml ends in SIGNOFF OPEN, because the rows and parts
+in signoff/pending are not met or not built yet.
 
 ## Blocks
 
 | block | file | contents |
 |---|---|---|
 | bias generator | spice/bias_gen.spice | master PMOS diode on ibias, 5 nA units for every PMOS source, NMOS lines for the tail, threshold, DAC and input cascode, the cascode line, and the reference diode on iref |
-| input mirror | spice/input_mirror.spice | common-gate NMOS below the pin, wide-swing cascoded pfet_01v8 mirror, changeover to a 120 um2 reference sink while cal is high, dummy diode for the sensor current |
-| WTA cell | spice/wta_cell.spice | Lazzaro pair M1 and M2, output mirror with a 3x copy to the comparator and a 1x copy to iwin, steered 5 nA excitatory feedback |
-| WTA core | spice/wta_core.spice | eight cells and eight mirrors, the 10 nA tail with its wta_rst switch, mode inverters, end dummies |
-| trim DAC | spice/trim_dac.spice | 15 units of 0.385 nA (1.9% of 20 nA) in binary groups, steered into v_i or to vdd |
-| winner comparator | spice/winner_comp.spice | 3x copy against a 10 nA sink (3 nA with thr_low), inverter chain to the flag, nand of flag and hyst_en for the feedback switch |
+| input mirror | spice/input_mirror.spice | common-gate NMOS below the pin, wide-swing cascoded pfet_01v8 mirror, changeover to a reference sink of forty 1 um by 20 um devices in series while cal is high, dummy diode for the sensor current |
+| WTA cell | spice/wta_cell.spice | Lazzaro pair M1 and M2, a 5 fF MIM capacitor from v_i to v_c that damps the winner loop, output mirror with a 3x copy to the comparator and a 1x copy to iwin, steered 5 nA excitatory feedback |
+| WTA core | spice/wta_core.spice, layout/wta_core.tcl | eight cells and eight mirrors, the 10 nA tail with its wta_rst switch, mode inverters, end dummies; drawn in Magic from the kit's generators |
+| trim DAC | spice/trim_dac.spice | 15 units of about 0.41 nA (2% of 20 nA at the pin) in binary groups, steered into v_i or to vdd |
+| winner comparator | spice/winner_comp.spice | 3x copy against a 10 nA sink (3 nA with thr_low) on a 16 fF integrating capacitor, inverter chain to the flag, nand of flag and hyst_en for the feedback switch |
 | top | spice/jerwin.spice | the blocks above, no devices of its own |
 | calibration logic | rtl/jerwin_cal.sv | reset and decide phases, winner from the falling-edge register, thr_low, stall_err, range_err, done after eight distinct winners |
+
+The WTA core is drawn as four groups of two neighbouring cells. Each group
+interleaves its own M1 devices (a b b a) and mirror pairs (a1 a2 b1 b2 b2
+b1 a2 a1) between rows of dummies, so that every v_i stays within about
+60 um. v_c runs the array once and is fed by the tail at its centre. The
+core measures 243 um by 185 um. `make layout-plot` draws
+doc/wta_core_layout.png from the built GDS.
+
+![WTA core layout](doc/wta_core_layout.png)
 
 ## Ports
 
@@ -108,11 +129,23 @@ the rows and parts in signoff/pending are not met or not built yet.
 The benches are plain ngspice decks in benches/, each with a Tcl
 post-processor that reads its waveforms through the procedures in tcl/ and
 prints its figures. The resolution bench is a Tcl command bench that drives
-one ngspice session a mismatch sample. It finds every switch point by
-bisection on operating points, measures each cell's offset and DAC weights,
-takes the reference sink errors from bench copies of the sink, runs the
-calibration logic in Icarus around a static model of the network to get the
-codes, and then measures the trimmed switch points and eight placements of
-a 4% lead. doc/design_review.rst holds the review of the plan and the test
-or run that covers each finding, and doc/failures.rst the design failures
-met on the way.
+ngspice sessions for one mismatch sample. It finds each cell's offset by
+bisection on operating points, reads each DAC bit's current at its steering
+switch with the cell winning and refers it to the pin through the mirror
+gain of the same run, takes the reference sink errors from bench copies of
+the sink, and measures the ratio of the calibration level to the operating
+level and the delay of the flags after wta_rst. The calibration logic then
+runs in Icarus around a static model of the network to give the codes, and
+the bench measures the trimmed switch points and eight placements of a 4%
+lead.
+
+The ripple bench reads the winner's current from a bench replica of the
+winner's output diode, driven from that diode's net through two sensing
+sources, because extraction renumbers the devices of the core. The core
+bench (signoff/wta_core.toml) simulates the extracted core alone with the
+bias generator and the comparators as its neighbours, and prints the
+wiring capacitance of v_c and of every v_i.
+
+doc/design_review.rst holds the review of the plan and of the first
+circuit, with the test or run that covers each finding, and
+doc/failures.rst the design failures met on the way.
