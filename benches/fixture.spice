@@ -31,8 +31,11 @@ rl_ibias ibias 0 1g
 cl_ibias ibias 0 200f
 
 * bias currents
+* iref must match the level that the sensors draw through their mirrors.
+* A 20 nA sensor draws 20.4 nA with its pin load at 0.42 V, and the iref
+* pin load at about 0.96 V takes 1 nA of iref, so the source gives 21.4 nA.
 ibias ibias 0 20n
-iref vdd iref 20n
+iref vdd iref 21.4n
 rl_iref iref 0 1g
 cl_iref iref 0 200f
 

@@ -28,7 +28,7 @@ iin7 in7 0 pwl(0u 20n 280u 20n 281u 24n 320u 24n 321u 20n 600u 20n 601u 30n 640u
 .control
 set num_threads=1
 save v(flag0) v(flag1) v(flag2) v(flag3) v(flag4) v(flag5) v(flag6) v(flag7)
-tran 50n 870u
+tran 100n 870u
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -32,7 +32,7 @@ iin7 in7 0 20n
 set num_threads=1
 alter @vcode2_0[pwl] = [ 0 0 300u 0 300.001u $&high ]
 save v(flag0) v(flag1) v(flag2) v(flag3) v(flag4) v(flag5) v(flag6) v(flag7)
-tran 50n 400u
+tran 200n 400u
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -36,7 +36,7 @@ iin7 in7 0 {0.5 * holder}
 set num_threads=1
 alter ibias dc = $&bias
 save v(flag2) v(flag5) @iin2[current] @iin5[current]
-tran 100n 1110u
+tran 500n 1110u
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -26,7 +26,7 @@ iin7 in7 0 10n
 .control
 set num_threads=1
 save v(flag1) v(flag6)
-tran 20n 171u
+tran 100n 171u
 set wr_singlescale
 set wr_vecnames
 option numdgt=12

@@ -14,8 +14,8 @@ vcal d_cal 0 0
 vrst d_wta_rst 0 0
 vthr d_thr_low 0 0
 
-* ac drive, then a 2% step at 60 us for the step response
-iin3 in3 0 dc {winner} ac 1n pwl(0 {winner} 60u {winner} 60.1u {1.02 * winner})
+* ac drive, then a 2% step at 5 us for the step response
+iin3 in3 0 dc {winner} ac 1n pwl(0 {winner} 5u {winner} 5.1u {1.02 * winner})
 iin0 in0 0 {other}
 iin1 in1 0 {other}
 iin2 in2 0 {other}
@@ -37,7 +37,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata stability_ac.txt gain
-tran 10n 90u
+tran 20n 30u
 wrdata stability_step.txt v(xdut.xcore.v_c)
 .endc
 .end

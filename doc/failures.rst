@@ -124,3 +124,17 @@ flag edges. The hold was removed. A MIM capacitor of about 16 fF now
 integrates the comparator input, so the flag rides through such a dip. The
 holder keeps its flag at all three corners, with its comparator input at
 0.84 V or more at ss_cold, and the selection time at ss_cold is 11 us.
+
+Residual spread of 3.07% at ss_cold
+-----------------------------------
+
+In the first signoff run on the drawn core, one ss_cold sample ended
+calibration with a residual spread of 3.07% against the 3% limit. The
+bench's iref source gave 20 nA, of which its 1 GOhm pin load at about
+0.96 V took 1 nA, while each 20 nA sensor drew 20.4 nA through its mirror
+with its own pin load at 0.42 V. Calibration thus ran at 0.93 of the
+operating level, the fixed DAC current weighed 7% more there than in use,
+and the strongest cell kept 0.7% too much of its lead. The bench's iref
+source now gives 21.4 nA, so that the current into the pin matches the
+sensors' operating level as the datasheet requires. The ratio is then
+0.995 to 0.997 at ss_cold and the same sample ends at 2.18% or less.
