@@ -8,7 +8,7 @@ rests near 0.42 V and its capacitance stays off the mirror gate. The cells
 share a 10 nA tail on v_c. The winner's M2 carries the tail, a 3x copy of
 it is compared with a 10 nA sink to give the flag, and a 1x copy goes to
 iwin. While hyst_en is high the flagged cell also receives 5 nA of
-excitatory feedback, so the holder yields only to a challenger about 28%
+excitatory feedback, so the holder yields only to a challenger about 31%
 stronger (hysteresis bench at typical, in the signoff run of ``make test``).
 
 Every cell has a 4-bit trim DAC that sinks about 0.41 nA per LSB (2% of
@@ -49,9 +49,9 @@ Operating conditions
      - 20
      -
      - nA
-   * - iref, into the pin
+   * - iref, into the pin, at the sensors' drawn level
      -
-     - 20
+     - 20.4
      -
      - nA
    * - calibration clock
@@ -63,8 +63,9 @@ Operating conditions
 Characteristics
 ---------------
 
-From the same signoff run as the table in the README, schematic. The DAC
-weight comes from typical sample 1 of the resolution bench.
+From the same signoff run as the table in the README, on the extracted WTA
+core with the other blocks schematic. LSB, sink spread and calibration
+level come from the resolution bench's report of each sample.
 
 .. list-table::
    :header-rows: 1
@@ -74,43 +75,67 @@ weight comes from typical sample 1 of the resolution bench.
      - worst over corners
      - limit
    * - challenger lead at which the holder yields
-     - 28.3%
-     - 27.96 to 28.77%
+     - 30.9 to 31.1%
+     - 30.6 to 31.6%
      - 10 to 40%
    * - selection time, 20 and 30 nA swapped
-     - 7.77 us
-     - 8.79 us
+     - 15.1 us
+     - 15.5 us
      - 20 us
+   * - peaking of the winner loop, 20 and 40 nA
+     - 0 dB
+     - 0 dB
+     - 2.3 dB
    * - lead needed after trim
-     - 1.77 to 2.52%
-     - 2.75%
+     - 1.09 to 2.57%
+     - 2.59%
      - 4%
    * - lead needed untrimmed
-     - 3.5 to 11.6%
-     - 12.6%
+     - 4.41 to 9.60%
+     - 10.49%
      - 10%, stretch
    * - winner current move, 50 mV ripple
-     - 3.11%
-     - 3.59%
+     - 1.29%
+     - 1.81%
      - 10%
    * - start-up to one correct flag
-     - 34.9 us
-     - 35.2 us
+     - 20.6 us
+     - 27.7 us
      - 100 us
    * - supply current, inputs at 20 nA
-     - 0.618 uA
+     - 0.629 uA
      - typical only
      - 2 uA
    * - calibration clocks
-     - 10 to 30
+     - 13 to 26
      - 34
      - 160
    * - residual spread after calibration
-     - 1.67 to 2.37%
-     - 2.71%
+     - 0.96 to 2.66%
+     - 2.66%
      - 3%
-   * - DAC bit 0 weight, eight cells of one sample
-     - 2.04 to 2.28% of 20 nA
+   * - mean LSB at the pin, per sample
+     - 1.96 to 2.11% of 20 nA
+     - 1.92 to 2.11%
+     -
+   * - reference sink spread, peak to peak
+     - 0.19 to 0.33%
+     - 0.35%
+     -
+   * - calibration level over operating level
+     - 0.999 to 1.002
+     - 0.995 to 1.006
+     -
+   * - flags' fall after wta_rst rises
+     - 8.5 to 9.9 us
+     - 8.4 to 9.9 us
+     -
+   * - wiring capacitance of v_i, extracted
+     - 11.1 to 12.8 fF
+     -
+     - 30 fF
+   * - wiring capacitance of v_c, extracted
+     - 108.8 fF
      -
      -
 
@@ -118,9 +143,9 @@ Offsets before and after trim
 -----------------------------
 
 Switch points of one mismatch sample (typical corner, sample 1 of the
-resolution bench in the CI signoff run, schematic). A switch point is the
-extra input, in percent of 20 nA, that a cell needs to take the flag from
-the other seven at 20 nA. It is negative for the cell that wins untrimmed.
+resolution bench in the same signoff run). A switch point is the extra
+input, in percent of 20 nA, that a cell needs to take the flag from the
+other seven at 20 nA. It is negative for the cell that wins untrimmed.
 
 .. list-table::
    :header-rows: 1
@@ -130,37 +155,37 @@ the other seven at 20 nA. It is negative for the cell that wins untrimmed.
      - code
      - after trim, %
    * - 0
-     - 3.45
-     - 4
-     - 0.74
-   * - 1
-     - 11.59
-     - 1
-     - 1.46
-   * - 2
-     - -2.15
-     - 6
-     - 1.41
-   * - 3
-     - 3.59
-     - 4
-     - 0.57
-   * - 4
-     - 2.50
-     - 5
-     - 1.98
-   * - 5
-     - 8.31
+     - 2.84
      - 2
-     - 0.73
-   * - 6
-     - 2.50
-     - 5
-     - 1.59
-   * - 7
-     - 5.57
+     - 2.16
+   * - 1
+     - 0.65
      - 3
-     - -0.02
+     - 2.36
+   * - 2
+     - 4.61
+     - 1
+     - 1.94
+   * - 3
+     - -0.92
+     - 3
+     - 1.04
+   * - 4
+     - 1.67
+     - 2
+     - 1.04
+   * - 5
+     - 0.85
+     - 2
+     - 0.31
+   * - 6
+     - 2.70
+     - 1
+     - -0.39
+   * - 7
+     - 1.20
+     - 2
+     - 0.55
 
 Modes
 -----
@@ -271,10 +296,14 @@ Calibration level
 
 The reference sinks copy iref, and the DAC removes a fixed current, so a
 trim set at the iref level acts by a different share at the sensors' level.
-iref must therefore match the sensors' operating level. In the bench, with
-iref behind 1 GOhm, each cell's current on its sink is about 0.93 of its
-mirror current at 20 nA. The calibration model takes this ratio from each
-sample's resolution run.
+iref must therefore match the current that the sensors draw through their
+mirrors at the operating level, pin loads included. In the bench each
+20 nA sensor draws 20.4 nA with its 1 GOhm pin load, and the iref pin load
+takes about 1 nA, so the bench's iref source gives 21.4 nA. A source of
+20 nA would put calibration at 0.93 of the operating level, and the
+worst residual spread over the mismatch run would reach 3.07%. The
+calibration model takes the measured ratio from each sample's resolution
+run.
 
 Limitations
 -----------

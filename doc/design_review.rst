@@ -164,8 +164,10 @@ yet names it and stands in signoff/pending.
        its reference sink to its mirror current in normal mode, and the
        calibration model scales the DAC weights by it while cal is high.
        iref must match the sensors' operating level.
-     - resolution bench, which prints the ratio of each sample (about 0.93
-       with the bench's iref behind 1 GOhm).
+     - resolution bench, which prints the ratio of each sample. With the
+       bench's iref at 20 nA it was about 0.93 and one ss_cold sample
+       reached a 3.07% residual. The bench's iref now matches the current
+       that the sensors draw, and the ratio is 0.995 to 0.997 at ss_cold.
    * - 17
      - The static model's flags fall in the time step in which wta_rst
        rises at the falling clock edge, where the controller samples them.

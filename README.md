@@ -25,39 +25,69 @@ readout logic.
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet) in the
-`signoff run` of `make test` on a clean clone of commit 6038f2e. Later commits
-changed documents, comments and the Tcl post-processing, whose figures
-were read again from that run's waveforms and came out the same. Typical is tt at 1.8 V and 27 C. The
-worst case is taken over tt, ss_cold (1.62 V, 0 C) and ff_hot (1.98 V,
-70 C), and over ten fixed-seed mismatch samples a corner where the row has
-samples. Calibration figures come from
-the calibration model fed with each sample's transistor-level offsets.
+Every figure comes from the `signoff run` of `make test` in a clean clone of
+commit add2e8b (`bash .ci/run` with an empty HOME). The WTA core is drawn
+and extracted (capacitance only), and the bias generator, trim DACs and
+comparators are schematic with estimated wire loads. The table marks this
+source as extracted. Typical is tt at 1.8 V and 27 C. The worst case is
+taken over tt, ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), and over ten
+fixed-seed mismatch samples a corner where the row has samples. Calibration
+figures come from the calibration model fed with each sample's
+transistor-level offsets, DAC weights, sink errors and calibration level.
 
 | row | limit | typical | worst | source | status |
 |---|---|---|---|---|---|
-| function errors | 0 | 0 | 0 | schematic | met |
-| wrong flags, 4% lead after trim | 0 | 0 (10 samples) | 0 | schematic | met |
-| lead needed after trim | at most 4% | 1.77 to 2.52% | 2.75% (ff_hot) | schematic | met |
-| lead needed after trim, stretch | at most 2% | 1.77 to 2.52% | 2.75% (ff_hot) | schematic | missed, stretch |
-| lead needed untrimmed, stretch | at most 10% | 3.5 to 11.6% | 12.6% (ss_cold) | schematic | missed, stretch |
-| calibration clocks | at most 160 | 10 to 30 | 34 (ss_cold) | model | met |
-| residual spread after calibration | at most 3% | 1.67 to 2.37% | 2.71% (ff_hot) | model | met |
-| hysteresis, challenger lead to yield | 10 to 40% | 28.3% | 27.96 to 28.77% | schematic | met |
-| selection time, 20 and 30 nA swapped | at most 20 us | 7.77 us | 8.79 us (ss_cold) | schematic | met |
-| extra flag edges after a swap | 0 | 0 | 0 | schematic | met |
-| flag glitches, 50 mV ripple | 0 | 0 | 0 | schematic | met |
-| winner current move, 50 mV ripple | at most 10% | 3.11% (1 MHz), 0.97% (10 MHz) | 3.59% (ss_cold, 1 MHz) | schematic | met |
-| flag glitches, 100 mV ripple, stretch | 0 | 0 | 0 | schematic | met |
-| winner current move, 100 mV ripple, stretch | at most 10% | 19.7% (1 MHz), 3.1% (10 MHz) | 19.7% (tt, 1 MHz) | schematic | missed, stretch |
-| start-up, supply at 90% to one correct flag | at most 100 us | 34.9 us | 35.2 us (ss_cold) | schematic | met |
-| supply current, inputs at 20 nA | at most 2 uA | 0.618 uA | typical only | schematic | met |
+| function errors | 0 | 0 | 0 | extracted | met |
+| wrong flags, 4% lead after trim | 0 | 0 (10 samples) | 0 | extracted | met |
+| lead needed after trim | at most 4% | 1.09 to 2.57% | 2.59% (ff_hot) | extracted | met |
+| lead needed after trim, stretch | at most 2% | 1.09 to 2.57% | 2.59% (ff_hot) | extracted | missed, stretch |
+| lead needed untrimmed, stretch | at most 10% | 4.41 to 9.60% | 10.49% (ss_cold) | extracted | missed, stretch |
+| calibration clocks | at most 160 | 13 to 26 | 34 (ss_cold) | model | met |
+| residual spread after calibration | at most 3% | 0.96 to 2.66% | 2.66% (tt) | model | met |
+| hysteresis, challenger lead to yield | 10 to 40% | 30.9 to 31.1% | 30.6 to 31.6% | extracted | met |
+| selection time, 20 and 30 nA swapped | at most 20 us | 15.1 us | 15.5 us (ss_cold) | extracted | met |
+| extra flag edges after a swap | 0 | 0 | 0 | extracted | met |
+| loop peaking, winner at 20 and 40 nA | at most 2.3 dB | 0 dB | 0 dB | extracted | met |
+| flag glitches, 50 mV ripple | 0 | 0 | 0 | extracted | met |
+| winner current move, 50 mV ripple | at most 10% | 1.29% (1 MHz), 0.65% (10 MHz) | 1.81% (ss_cold, 1 MHz) | extracted | met |
+| flag glitches, 100 mV ripple, stretch | 0 | 0 | 0 | extracted | met |
+| winner current move, 100 mV ripple, stretch | at most 10% | 2.63% (1 MHz), 2.73% (10 MHz) | 4.14% (ss_cold, 1 MHz) | extracted | met |
+| start-up, supply at 90% to one correct flag | at most 100 us | 20.6 us | 27.7 us (ss_cold) | extracted | met |
+| supply current, inputs at 20 nA | at most 2 uA | 0.629 uA | typical only | extracted | met |
+| calibration handover, one LSB raise | 0 errors | 0 | 0 | extracted | met |
+| core alone, selection time | at most 20 us | 13.3 us | 13.7 us (ss_cold) | extracted | met |
+| core alone, largest C(v_i) wiring | at most 30 fF | 12.8 fF | 12.8 fF | extracted | met |
+| core DRC, LVS, layout fault | clean, match, caught | | | layout | met |
 | model agreement | at most 20% | | | | not built |
 | logic bench, reset test, flow | | | | | not built |
 
-The `make test` run took 52 minutes on 8 cores, most of it in the thirty
-resolution samples. The rows not built yet, and every part of the
-specification not built yet, are listed in signoff/pending.
+The selection time at ss_cold misses its design goal of 10 us. On the
+schematic it was 6.8 us with the damping capacitor alone and 11.0 us with
+the comparator's integrating capacitor added (single selection runs at
+ss_cold), and the extracted core, with 109 fF of wiring on v_c against an
+estimate of 20 fF, brings it to 15.5 us.
+
+signoff/jerwin.toml ends in SIGNOFF OPEN, with the model, logic and flow
+rows open, and signoff/wta_core.toml in SIGNOFF PASS. The CI run took 25
+minutes on 8 cores and about 178 CPU-minutes, taken from the spans of the
+run folders.
+
+| bench | runs | CPU-minutes |
+|---|---|---|
+| resolution | 30 | 95.1 |
+| ripple | 12 | 43.4 |
+| function | 3 | 14.0 |
+| core (wta_core.toml) | 3 | 6.6 |
+| startup | 3 | 4.0 |
+| stability | 6 | 3.8 |
+| handover | 3 | 3.2 |
+| hysteresis | 3 | 2.8 |
+| selection | 3 | 2.7 |
+| supply | 1 | 0.6 |
+
+DRC, LVS, extraction and the layout fault took about one CPU-minute more.
+The rows not built yet, and every part of the specification not built
+yet, are listed in signoff/pending.
 
 ## Use
 
