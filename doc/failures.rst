@@ -102,8 +102,9 @@ and v_c loop was lightly damped, because C(v_c) holds eight M1 gates and is
 about forty times C(v_i). 1 MHz supply ripple sat near the resonance, and
 100 mV of it moved the winner's current by 19.7%. A MIM capacitor of
 1.5 um by 1.5 um (about 5 fF) from v_i to v_c in every cell removed the peak
-at every corner, at 20 and 40 nA. The selection time at ss_cold fell from
-8.8 us to 6.8 us with it, because the new winner no longer rings.
+at every corner, at 20 and 40 nA. With the first capacitor tried, 2 um by
+2 um, the selection time at ss_cold fell from 8.8 us to 6.8 us, because the
+new winner no longer rings.
 
 Holder lost its flag when its input fell
 ----------------------------------------

@@ -62,9 +62,10 @@ transistor-level offsets, DAC weights, sink errors and calibration level.
 | logic bench, reset test, flow | | | | | not built |
 
 The selection time at ss_cold misses its design goal of 10 us. On the
-schematic it was 6.8 us with the damping capacitor alone and 11.0 us with
-the comparator's integrating capacitor added (single selection runs at
-ss_cold), and the extracted core, with 109 fF of wiring on v_c against an
+schematic it was 6.8 us with a first damping capacitor of 2 um by 2 um
+alone, and 11.0 us with the final 1.5 um capacitor and the comparator's
+integrating capacitor (single selection runs at ss_cold). The extracted
+core, with 109 fF of wiring on v_c against an
 estimate of 20 fF, brings it to 15.5 us.
 
 signoff/jerwin.toml ends in SIGNOFF OPEN, with the model, logic and flow
