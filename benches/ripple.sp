@@ -31,13 +31,12 @@ iin6 in6 0 19.6n
 iin7 in7 0 19.6n
 
 * winner's current, read from a replica of cell 3's output diode
-* The drawn core renumbers its devices, so the replica takes the gate and
-* drain voltage of the winner's diode from its net through two sensing
-* sources and carries its current in vreplica.
-egate replica_g 0 xdut.xcore.xcell3_d2 0 1
-edrain replica_d 0 xdut.xcore.xcell3_d2 0 1
-vreplica replica_d replica_m 0
-xreplica replica_m replica_g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The drawn core renumbers its devices, so the replica's gate and drain take
+* the voltage of the winner's diode net through one sensing source, and its
+* current flows in vreplica.
+esense replica_g 0 xdut.xcore.xcell3_d2 0 1
+vreplica replica_g replica_d 0
+xreplica replica_d replica_g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .control
 set num_threads=1

@@ -171,8 +171,8 @@ the bench measures the trimmed switch points and eight placements of a 4%
 lead.
 
 The ripple bench reads the winner's current from a bench replica of the
-winner's output diode, driven from that diode's net through two sensing
-sources, because extraction renumbers the devices of the core. The core
+winner's output diode, driven from that diode's net through one sensing
+source, because extraction renumbers the devices of the core. The core
 bench (signoff/wta_core.toml) simulates the extracted core alone with the
 bias generator and the comparators as its neighbours, and prints the
 wiring capacitance of v_c and of every v_i.
