@@ -1,11 +1,9 @@
 * jerwin test fixture: the device under test with its pin loads
 * The deck includes spice/jerwin.spice first and defines vdd_s, the input
 * sources on in0 to in7, the drives d_cal, d_wta_rst, d_thr_low and d_hyst_en,
-* and the params code0 to code7.
+* and the code drives d_code0_0 to d_code7_3 (benches/codes.spice).
 
 
-
-.func bit(c, k) {floor(c / pow(2, k)) - 2 * floor(c / pow(2, k + 1))}
 
 * supply, 1 ohm of package and grid
 rsup vdd_s vdd 1
@@ -47,69 +45,37 @@ r_cal d_cal cal 1k
 r_wta_rst d_wta_rst wta_rst 1k
 r_thr_low d_thr_low thr_low 1k
 r_hyst_en d_hyst_en hyst_en 1k
-vcode0_0 d_code0_0 0 {vdd * bit(code0, 0)}
 r_code0_0 d_code0_0 code0_0 1k
-vcode0_1 d_code0_1 0 {vdd * bit(code0, 1)}
 r_code0_1 d_code0_1 code0_1 1k
-vcode0_2 d_code0_2 0 {vdd * bit(code0, 2)}
 r_code0_2 d_code0_2 code0_2 1k
-vcode0_3 d_code0_3 0 {vdd * bit(code0, 3)}
 r_code0_3 d_code0_3 code0_3 1k
-vcode1_0 d_code1_0 0 {vdd * bit(code1, 0)}
 r_code1_0 d_code1_0 code1_0 1k
-vcode1_1 d_code1_1 0 {vdd * bit(code1, 1)}
 r_code1_1 d_code1_1 code1_1 1k
-vcode1_2 d_code1_2 0 {vdd * bit(code1, 2)}
 r_code1_2 d_code1_2 code1_2 1k
-vcode1_3 d_code1_3 0 {vdd * bit(code1, 3)}
 r_code1_3 d_code1_3 code1_3 1k
-vcode2_0 d_code2_0 0 {vdd * bit(code2, 0)}
 r_code2_0 d_code2_0 code2_0 1k
-vcode2_1 d_code2_1 0 {vdd * bit(code2, 1)}
 r_code2_1 d_code2_1 code2_1 1k
-vcode2_2 d_code2_2 0 {vdd * bit(code2, 2)}
 r_code2_2 d_code2_2 code2_2 1k
-vcode2_3 d_code2_3 0 {vdd * bit(code2, 3)}
 r_code2_3 d_code2_3 code2_3 1k
-vcode3_0 d_code3_0 0 {vdd * bit(code3, 0)}
 r_code3_0 d_code3_0 code3_0 1k
-vcode3_1 d_code3_1 0 {vdd * bit(code3, 1)}
 r_code3_1 d_code3_1 code3_1 1k
-vcode3_2 d_code3_2 0 {vdd * bit(code3, 2)}
 r_code3_2 d_code3_2 code3_2 1k
-vcode3_3 d_code3_3 0 {vdd * bit(code3, 3)}
 r_code3_3 d_code3_3 code3_3 1k
-vcode4_0 d_code4_0 0 {vdd * bit(code4, 0)}
 r_code4_0 d_code4_0 code4_0 1k
-vcode4_1 d_code4_1 0 {vdd * bit(code4, 1)}
 r_code4_1 d_code4_1 code4_1 1k
-vcode4_2 d_code4_2 0 {vdd * bit(code4, 2)}
 r_code4_2 d_code4_2 code4_2 1k
-vcode4_3 d_code4_3 0 {vdd * bit(code4, 3)}
 r_code4_3 d_code4_3 code4_3 1k
-vcode5_0 d_code5_0 0 {vdd * bit(code5, 0)}
 r_code5_0 d_code5_0 code5_0 1k
-vcode5_1 d_code5_1 0 {vdd * bit(code5, 1)}
 r_code5_1 d_code5_1 code5_1 1k
-vcode5_2 d_code5_2 0 {vdd * bit(code5, 2)}
 r_code5_2 d_code5_2 code5_2 1k
-vcode5_3 d_code5_3 0 {vdd * bit(code5, 3)}
 r_code5_3 d_code5_3 code5_3 1k
-vcode6_0 d_code6_0 0 {vdd * bit(code6, 0)}
 r_code6_0 d_code6_0 code6_0 1k
-vcode6_1 d_code6_1 0 {vdd * bit(code6, 1)}
 r_code6_1 d_code6_1 code6_1 1k
-vcode6_2 d_code6_2 0 {vdd * bit(code6, 2)}
 r_code6_2 d_code6_2 code6_2 1k
-vcode6_3 d_code6_3 0 {vdd * bit(code6, 3)}
 r_code6_3 d_code6_3 code6_3 1k
-vcode7_0 d_code7_0 0 {vdd * bit(code7, 0)}
 r_code7_0 d_code7_0 code7_0 1k
-vcode7_1 d_code7_1 0 {vdd * bit(code7, 1)}
 r_code7_1 d_code7_1 code7_1 1k
-vcode7_2 d_code7_2 0 {vdd * bit(code7, 2)}
 r_code7_2 d_code7_2 code7_2 1k
-vcode7_3 d_code7_3 0 {vdd * bit(code7, 3)}
 r_code7_3 d_code7_3 code7_3 1k
 
 * flag loads, each an inverter sized as the hd library's inv_1

@@ -1,6 +1,7 @@
 jerwin handover: a calibration raise hands the lead to a neighbour 0.25 lsb below
 .include spice/jerwin.spice
 .include benches/fixture.spice
+.include benches/codes.spice
 
 * Cell 2 leads cell 3 by 0.25 lsb and is raised by one lsb at the second
 * rising clock edge, so cell 3 then leads by 0.75 lsb. The other six sit one

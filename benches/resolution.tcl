@@ -72,7 +72,8 @@ proc netlist {copies} {
         ".include $env(SIGNOFF_HEADER)" \
         ".include $env(SIGNOFF_NETLIST)" \
         [spice_body [file join $root spice jerwin.spice]] \
-        [spice_body [file join $root benches fixture.spice]]
+        [spice_body [file join $root benches fixture.spice]] \
+        [spice_body [file join $root benches codes.spice]]
     lappend text ".param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=0"
     lappend text "vsup vdd_s 0 {vdd}" "vcal d_cal 0 0" \
         "vrst d_wta_rst 0 dc 0 pwl(0 0 1 0)" \
@@ -381,10 +382,13 @@ set fall [measure::bisect $low $high $tolerance [list flag_at $winner $contender
 spice_do "alter iin$contender dc = $nominal"
 set band [expr {max(0.0, [percent $fall] - [lindex $raw $contender])}]
 
-# step 3: the calibration model
+# step 3: the calibration model. This sample's offsets, weights, sinks,
+# calibration level, band and flag fall replace the typical values; the
+# time constants and thresholds stay the typical ones, since the decisions
+# settle well inside their 100 us windows.
 set params [file join $dir cal.params]
 cal::write_params $params $offsets $weights $sinks $cal_level [expr {$fall_delay * 1e9}] $band
-set result [cal::run $params [file join $dir cal]]
+set result [cal::run [list [file join $root model typical.params] $params] [file join $dir cal]]
 set codes [dict get $result codes]
 
 # step 4: trimmed switch points, around the strongest other cell's strength

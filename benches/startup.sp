@@ -1,6 +1,7 @@
 jerwin startup: supply ramped with the inputs present, cell 4 leading by 20%
 .include spice/jerwin.spice
 .include benches/fixture.spice
+.include benches/codes.spice
 
 .param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=0
 

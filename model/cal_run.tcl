@@ -37,14 +37,14 @@ proc cal::compile {workdir} {
     variable compiled
 
     set workdir [file normalize $workdir]
-    set image [file join $workdir jerwin_static.vvp]
+    set image [file join $workdir calibrate.vvp]
     if {[info exists compiled($workdir)]} {
         return $image
     }
 
     file mkdir $workdir
     file delete -force $image
-    set sources [list [file join $root rtl jerwin_cal.sv] [file join $root model jerwin_static.sv]]
+    set sources [lmap file {rtl/jerwin_cal.sv model/jerwin_model.sv model/calibrate.sv} {file join $root $file}]
     if {[catch {exec [tool iverilog] -g2012 -o $image {*}$sources 2>@1} output]} {
         error "cal: iverilog failed: $output"
     }
@@ -52,9 +52,11 @@ proc cal::compile {workdir} {
     return $image
 }
 
+# params: parameter files, a later one overriding an earlier one
 proc cal::run {params workdir {plusargs {}}} {
     set image [compile $workdir]
-    set command [list [tool vvp] -n $image +params=[file normalize $params] {*}$plusargs]
+    set files [join [lmap path $params {file normalize $path}] ,]
+    set command [list [tool vvp] -n $image +params=$files {*}$plusargs]
     if {[catch {exec {*}$command 2>@1} output]} {
         error "cal: vvp failed: $output"
     }
@@ -137,7 +139,7 @@ proc cal::write_params {path offsets weights sinks level fall {band {}}} {
     }
     lappend lines "cal_level $level" "flag_fall_ns $fall"
     if {$band ne ""} {
-        lappend lines "band $band"
+        lappend lines "band_pct $band"
     }
 
     set channel [open $path w]

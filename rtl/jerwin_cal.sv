@@ -90,12 +90,16 @@ module jerwin_cal (
             hyst_ok <= ~cal;
 
             // no flag
+            // The lowered threshold goes with the stall, because in normal
+            // operation it raises two flags for inputs a few percent apart.
             if (cal && sampled && flag_q == '0) begin
-                thr_low <= 1'b1;
-                misses  <= misses + 2'd1;
+                misses <= misses + 2'd1;
                 if (misses == 2'd3) begin
                     stall_err <= 1'b1;
                     cal       <= 1'b0;
+                    thr_low   <= 1'b0;
+                end else begin
+                    thr_low <= 1'b1;
                 end
             end
 

@@ -17,7 +17,11 @@ xcd v_i v_c sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 * Wide and short for a small vsg, which leaves the m2 drain headroom above
 * v_c at 1.62 V.
 xm3 d2 d2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm4 cmp d2 vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 3x copy to the comparator
+* 3x copy to the comparator, three devices of the diode's size as drawn.
+* One 12 um device falls in another model bin and gives about 2x.
+xm4a cmp d2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4b cmp d2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm4c cmp d2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm5 iwin d2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * excitatory feedback, one 5 nA unit of the bias master

@@ -10,7 +10,7 @@ namespace eval cal_test {
 proc cal_test::model {name {plusargs {}}} {
     variable cases
     variable workdir
-    return [cal::run [file join $cases $name.params] $workdir $plusargs]
+    return [cal::run [list [file join $cases dynamics.params] [file join $cases $name.params]] $workdir $plusargs]
 }
 
 # compare a model result, or say what differs
@@ -122,17 +122,18 @@ proc cal_test::patched {name params} {
 
     set directory [file join $scratch $name]
     file mkdir $directory
-    set model [file join $directory jerwin_static.sv]
+    set model [file join $directory jerwin_model.sv]
     set patch [file join $cases $name.patch]
-    if {[catch {exec [cal::tool patch] -s -o $model [file join $::root model jerwin_static.sv] $patch 2>@1} output]} {
+    if {[catch {exec [cal::tool patch] -s -o $model [file join $::root model jerwin_model.sv] $patch 2>@1} output]} {
         error "patch: $output"
     }
-    set image [file join $directory jerwin_static.vvp]
-    set sources [list [file join $::root rtl jerwin_cal.sv] $model]
+    set image [file join $directory calibrate.vvp]
+    set sources [list [file join $::root rtl jerwin_cal.sv] $model [file join $::root model calibrate.sv]]
     if {[catch {exec [cal::tool iverilog] -g2012 -o $image {*}$sources 2>@1} output]} {
         error "patched: iverilog failed: $output"
     }
-    if {[catch {exec [cal::tool vvp] -n $image +params=[file join $cases $params.params] 2>@1} output]} {
+    set files [join [list [file join $cases dynamics.params] [file join $cases $params.params]] ,]
+    if {[catch {exec [cal::tool vvp] -n $image +params=$files 2>@1} output]} {
         error "cal: vvp failed: $output"
     }
     return [cal::parse $output]
@@ -148,7 +149,7 @@ proc cal_test::with_path {path script} {
     }
 }
 
-# full calibrations against the static network
+# full calibrations against the network model
 check cal.nominal {
     cal_test::expect [cal_test::model nominal] 14 1 0 0 {1 1 1 1 1 1 1 1} 0.0
 }
@@ -161,8 +162,10 @@ check cal.weak_cell3 {
 check cal.weak_cell0 {
     cal_test::expect [cal_test::model weak_cell0] 37 1 0 0 {1 3 3 3 3 3 3 3} 1.0
 }
+# cell 2, 0.4% weak, stays out of the normal two-flag band but is flagged
+# under the lowered threshold beside three tied cells, and so is raised early
 check cal.near_band {
-    cal_test::expect [cal_test::model near_band] 13 1 0 0 {1 1 1 1 1 1 1 1} 0.4
+    cal_test::expect [cal_test::model near_band] 14 1 0 0 {1 1 1 1 1 1 1 1} 0.4
 }
 check cal.band_edge {
     cal_test::expect [cal_test::model band_edge] 14 1 0 0 {1 1 1 1 1 1 1 1} 0.3
@@ -194,18 +197,20 @@ check cal.sink_low {
 check cal.level_half {
     cal_test::expect [cal_test::model level_half] 25 1 0 0 {2 2 2 1 2 2 2 2} 3.0
 }
+# one clock more than with a fixed band: under the lowered threshold a cell
+# half an lsb below three tied cells is flagged with them
 check cal.level_double {
-    cal_test::expect [cal_test::model level_double] 68 1 0 0 {6 6 6 1 5 5 5 5} 5.0
+    cal_test::expect [cal_test::model level_double] 69 1 0 0 {6 6 6 1 5 5 5 5} 5.0
 }
 check_error cal.missing_cal_level {cal_test::model missing_cal_level} "*no cal_level*"
-check_error cal.bad_cal_level {cal_test::model bad_cal_level} "*line 49: expected 'cal_level RATIO' with RATIO > 0*"
-check_error cal.zero_cal_level {cal_test::model zero_cal_level} "*line 49: expected 'cal_level RATIO' with RATIO > 0*"
+check_error cal.bad_cal_level {cal_test::model bad_cal_level} "*line 49: expected 'cal_level VALUE'*"
+check_error cal.zero_cal_level {cal_test::model zero_cal_level} "*cal_level must be positive*"
 
 # flag timing: flags fall a measured delay after wta_rst rises, never in the
 # step of the falling clock edge that samples them
 check_error cal.missing_flag_fall {cal_test::model missing_flag_fall} "*no flag_fall_ns*"
-check_error cal.zero_flag_fall {cal_test::model zero_flag_fall} "*line 50: expected 'flag_fall_ns DELAY'*"
-check_error cal.bad_flag_fall {cal_test::model bad_flag_fall} "*line 50: expected 'flag_fall_ns DELAY'*"
+check_error cal.zero_flag_fall {cal_test::model zero_flag_fall} "*flag_fall_ns must exceed step_ns*"
+check_error cal.bad_flag_fall {cal_test::model bad_flag_fall} "*line 50: expected 'flag_fall_ns VALUE'*"
 check_error cal.same_step_flags {
     cal_test::patched same_step_flags nominal
 } "*timing: flags changed in the step of the falling clock edge*"
@@ -224,7 +229,7 @@ check_error cal.missing_bit {cal_test::model missing_bit} "*no weight for cell 5
 check_error cal.missing_offset {cal_test::model missing_offset} "*no offset for cell 6*"
 check_error cal.cell_range {cal_test::model cell_range} "*cell 8 out of range*"
 check_error cal.duplicate {cal_test::model duplicate} "*offset of cell 3 given twice*"
-check_error cal.negative_band {cal_test::model negative_band} "*expected 'band PERCENT'*"
+check_error cal.negative_band {cal_test::model negative_band} "*band_pct must be positive*"
 check_error cal.missing_file {cal_test::model no_such_file} "*no_such_file.params: cannot open*"
 
 # simulator output
@@ -275,7 +280,7 @@ check cal.write_band {
     set channel [open $path]
     set lines [split [string trimright [read $channel]] \n]
     close $channel
-    expr {[lindex $lines end] eq "band 50" && [lindex $lines 42] eq "offset 7 7"
+    expr {[lindex $lines end] eq "band_pct 50" && [lindex $lines 42] eq "offset 7 7"
           && [lindex $lines end-3] eq "sink 7 -1.5" && [lindex $lines end-2] eq "cal_level 0.9385"
           && [lindex $lines end-1] eq "flag_fall_ns 1250.5" && [llength $lines] == 51}
 }
@@ -283,7 +288,7 @@ check cal.write_level_read {
     set offsets {0 0 0 5 0 0 0 0}
     set path [file join $cal_test::scratch level.params]
     cal::write_params $path $offsets [lrepeat 8 {2 4 8 16}] {0 0 0 0 0 0 0 0} 0.5 1000
-    cal_test::expect [cal::run $path $cal_test::workdir] 25 1 0 0 {2 2 2 1 2 2 2 2} 3.0
+    cal_test::expect [cal::run [list [file join $cal_test::cases dynamics.params] $path] $cal_test::workdir] 25 1 0 0 {2 2 2 1 2 2 2 2} 3.0
 }
 check_error cal.write_short {
     cal::write_params [file join $cal_test::scratch short.params] {0 0 0 0 0 0 0} [lrepeat 8 {2 4 8 16}] {0 0 0 0 0 0 0 0} 1 1000
