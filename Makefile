@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: function test procedures signoff tools clean hysteresis-levels crossings layout layout-plot model-params plots
+.PHONY: function test procedures signoff tools clean hysteresis-levels crossings layout layout-plot model-params plots dac-startup
 
 function: tools layout
 	signoff sim signoff/jerwin.toml function --corner tt
@@ -54,6 +54,14 @@ calibration: tools layout
 	signoff sim $(RECORDS) calibration --corner tt -j 1 --out build/calibration_nominal
 	signoff sim $(RECORDS) calibration --corner tt --samples 2 -j 1 --out build/calibration_samples
 
+# dac line settling from power-up, at typical and at the slowest crossings
+DAC_CORNERS := tt ss_fast_passives ss_high_supply ff_low_supply
+
+dac-startup: tools
+	@for corner in $(DAC_CORNERS); do \
+		signoff sim $(RECORDS) dac_startup --corner $$corner -j 1 --out build/dac_startup_$$corner || exit 1; \
+	done
+
 # typical parameters of the network model, from the model bench at tt
 model-params: tools layout
 	signoff sim signoff/jerwin.toml model --corner tt -j 1 --out build/model_tt
@@ -72,7 +80,7 @@ plots:
 	done
 
 tools:
-	@for tool in signoff ngspice iverilog vvp tclsh magic; do \
+	@for tool in signoff ngspice iverilog vvp tclsh magic openroad yosys; do \
 		command -v $$tool > /dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 

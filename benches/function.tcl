@@ -1,23 +1,96 @@
-# errors of the function bench: samples at the end of each window
+# errors of the function bench, its windows timed from the rise of done
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl wave.tcl]
 source [file join $root tcl measure.tcl]
+source [file join $root tcl vcd.tcl]
 
-set wave [wave::read [file join $env(SIGNOFF_DIR) function.txt]]
+set dir $env(SIGNOFF_DIR)
+set level [expr {$env(SIGNOFF_VDD) / 2.0}]
+
+# d_cosim only warns when the logic image is missing or has other ports
+set handle [open [file join $dir run.log]]
+set log [read $handle]
+close $handle
+if {[regexp {[^\n]*co-simulator[^\n]*} $log line]} {
+    puts stderr "the calibration logic did not run: $line"
+    exit 1
+}
+
+set wave [wave::read [file join $dir function.txt]]
 set time [wave::column $wave time]
 set flags [wave::flags $wave]
+set logic [vcd::read [file join $dir function.vcd]]
 
-# hysteresis off, 24 nA leads; then on, 30 nA leads
+# the cell that carries the larger input when cal falls
+set leader 3
+
+# windows after done: 24 nA on cell 3 before and after hyst_en rises,
+# 24 nA through every cell, the holder against its challenger
+set windows {{180e-6 3} {290e-6 3}}
+for {set cell 0} {$cell < 8} {incr cell} {
+    lappend windows [list [expr {(338 + 40 * $cell) * 1e-6}] $cell]
+}
+lappend windows {658e-6 5} {718e-6 5}
+
+# calibration
+set errors 0
+set releases [vcd::rises $logic rst_n_l]
+set dones [vcd::rises $logic done_l]
+set faults [concat [vcd::rises $logic range_err_l] [vcd::rises $logic stall_err_l]]
+if {[llength $releases] != 1} {
+    puts stderr "rst_n is released [llength $releases] times"
+    exit 1
+}
+if {[llength $dones] == 0 || [llength $faults] > 0} {
+    puts "calibration does not end in done: done [llength $dones], range_err and stall_err [llength $faults]"
+    puts "errors = [expr {1 + [llength $windows]}]"
+    exit 0
+}
+set done [lindex $dones 0]
+set clocks [llength [lmap rise [vcd::rises $logic clk_l] {
+    expr {$rise > [lindex $releases 0] && $rise <= $done ? $rise : [continue]}
+}]]
+set codes {}
+for {set cell 0} {$cell < 8} {incr cell} {
+    set code 0
+    foreach bit {0 1 2 3} {
+        set value [vcd::at $logic code${cell}_${bit}_l $done]
+        if {$value ni {0 1}} {
+            puts stderr "code bit $cell.$bit is $value after done"
+            exit 1
+        }
+        incr code [expr {$value << $bit}]
+    }
+    lappend codes $code
+}
+
+# last calibration winner, from the flags at the last sampling edge
+set edges [lmap fall [vcd::falls $logic clk_l] {expr {$fall < $done ? $fall : [continue]}}]
+set last -1
+for {set cell 7} {$cell >= 0} {incr cell -1} {
+    if {[wave::at $time [lindex $flags $cell] [lindex $edges end]] > $level} {
+        set last $cell
+    }
+}
+if {$last < 0 || $last == $leader} {
+    puts stderr "last calibration winner is $last, so the lead on cell $leader does not test the handover to normal operation"
+    exit 1
+}
+
+# windows, those beyond the record count as errors
 set samples {}
-for {set cell 0} {$cell < 8} {incr cell} {
-    lappend samples [list [expr {(40 * $cell + 38) * 1e-6}] $cell]
+foreach window $windows {
+    lassign $window offset cell
+    set at [expr {$done + $offset}]
+    if {$at > [lindex $time end]} {
+        incr errors
+    } else {
+        lappend samples [list $at $cell]
+    }
 }
-for {set cell 0} {$cell < 8} {incr cell} {
-    lappend samples [list [expr {(320 + 40 * $cell + 38) * 1e-6}] $cell]
-}
+incr errors [measure::pattern_errors $time $flags $level $samples]
 
-# holder against a weaker challenger, reset, calibration, live sensors
-lappend samples {678e-6 7} {695e-6 -1} {778e-6 5} {868e-6 3}
-
-puts "errors = [measure::pattern_errors $time $flags [expr {$env(SIGNOFF_VDD) / 2.0}] $samples]"
+puts "codes [join $codes { }], last calibration winner $last"
+puts "cal_clocks = $clocks"
+puts "errors = $errors"

@@ -3,10 +3,11 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and a second reading of the plan added three
-cases. Rows 12 to 18 come from the review of the first whole circuit, and
-row 19 from a failure met while closing them. Each row gives the failing case, its severity, the fix or the reason
-for none, and the test or run that covers it. A row whose cover is not built
-yet names it and stands in signoff/pending.
+cases. Rows 12 to 18 come from the review of the first whole circuit, row
+19 from a failure met while closing them, and rows 20 to 22 from the model
+bench, the logic bench and the power-up record. Each row gives the failing
+case, its severity, the fix or the reason for none, and the test or run that
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -26,17 +27,20 @@ yet names it and stands in signoff/pending.
      - The network is held in reset (tail off) while clk is low and decides
        while clk is high (wta_rst = cal & ~clk in jerwin_cal), and C(v_i)
        is kept under 30 fF.
-     - Not built yet: a transistor bench at ss_cold that raises one code
-       against a neighbour 0.25 LSB below and reads the flags 100 us later,
-       and the full transistor calibration at typical.
+     - handover bench (row calibration_handover) at every corner: cell 2
+       leads cell 3 by 0.25 LSB and is raised one LSB, and cell 3 must be
+       flagged alone 100 us after the reset releases. make calibration runs
+       jerwin_cal in d_cosim against the transistor circuit to done, and
+       the function bench does so at every corner.
    * - 2
      - Flags sampled on both clock edges make each raise use the sample from
        before the previous change, so every winner is raised twice.
      - serious
      - The rising edge decides straight from the falling-edge register.
-     - tests/test_cal.tcl (trace cases on jerwin_cal alone, and the static
-       model runs whose clock counts were worked out by hand). The
-       self-checking logic bench is not built yet.
+     - logic bench (tb/jerwin_cal_tb.sv, row logic_bench): a winner that
+       moves after every raise ends in done after exactly eight raises, and
+       every clock checks that only the lowest flagged cell is raised.
+       The planted fault flag_rising_edge must fail it.
    * - 3
      - A reference sink added to a live pin gives the cell with the largest
        sensor current several LSB too many.
@@ -51,8 +55,12 @@ yet names it and stands in signoff/pending.
        winner is locked in against a stronger sensor.
      - moderate
      - hyst_en follows hyst_req only from the clock after cal falls.
-     - tests/test_cal.tcl (hyst_en timing). The logic bench and a function
-       bench sequence driven by the logic are not built yet.
+     - logic bench, case hysteresis (hyst_en low until the clock after cal
+       falls). Function bench at every corner: after the calibration, 24 nA
+       on in3 against 20 nA on the last calibration winner, hysteresis
+       requested from reset, and in3 must be flagged alone. In this circuit
+       the network also comes out of its last reset as cal falls, so that
+       case alone would not catch an early hyst_en; the logic bench does.
    * - 5
      - The offset sweep has no crossing for the present winner or for a cell
        beyond a short span, and a failed measure keeps the previous cell's
@@ -77,8 +85,10 @@ yet names it and stands in signoff/pending.
      - serious
      - A flagless clock raises nothing and sets thr_low for the next
        decision. Four flagless clocks raise stall_err.
-     - tests/test_cal.tcl (all cells nominal, stall trace). The full
-       transistor calibration with nominal devices is not built yet.
+     - logic bench, cases tie, stall and stall_threshold; make calibration
+       with nominal devices, where all eight cells tie and the calibration
+       ends in done after 15 clocks; the function bench, which calibrates
+       nominal devices at every corner.
    * - 8
      - Selection time at ss_cold recomputed at 15 to 18 us against 20 us.
      - moderate
@@ -177,7 +187,8 @@ yet names it and stands in signoff/pending.
        with an error if its flags change in the step of a falling clock
        edge.
      - tests/test_cal.tcl, which applies a patch to a copy of the model so
-       that its flags fall in the same step, and expects that error.
+       that its flags fall in the same step, and expects that error; the
+       logic bench, case flag_timing.
    * - 18
      - The clean-clone CI took 389 CPU-minutes against a budget of 200,
        most of it in bisection operating points of the resolution bench.
@@ -198,4 +209,31 @@ yet names it and stands in signoff/pending.
      - serious
      - A MIM capacitor of about 16 fF integrates each comparator input, so
        the flag rides through the dip.
-     - function bench (the holder window ending at 680 us) at every corner.
+     - function bench (the window of the 23 nA challenger after the holder
+       falls from 30 to 20 nA) at every corner.
+   * - 20
+     - The schematic drew the comparator's 3x copy as one 12 um device,
+       which falls in another model bin than the 4 um diode and gives
+       about 2x. The layout draws three 4 um devices, and LVS merges
+       parallel devices, so it could not see the difference.
+     - moderate
+     - The schematic now holds three 4 um devices, as drawn.
+     - model bench, whose comparator is driven by three copies of the
+       drawn device and whose core outputs give 2.95x of the tail; LVS of
+       the core.
+   * - 21
+     - stall_err left thr_low high, so normal operation after a stall ran
+       with the lowered threshold and raised two flags for inputs a few
+       percent apart.
+     - moderate
+     - jerwin_cal clears thr_low with stall_err.
+     - logic bench, case stall_threshold.
+   * - 22
+     - The DAC line carries the gates of 120 units on 5 nA, so a
+       calibration that starts at power-up trims against DAC currents that
+       are still rising.
+     - moderate
+     - None in the circuit. rst_n of jerwin_cal must be released at least
+       2 ms after the supply reaches 90%.
+     - make dac-startup: the full-scale DAC current settles within 1% in
+       1.45 to 1.61 ms at tt and the slow and fast crossings.

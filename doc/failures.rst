@@ -139,3 +139,37 @@ and the strongest cell kept 0.7% too much of its lead. The bench's iref
 source now gives 21.4 nA, so that the current into the pin matches the
 sensors' operating level as the datasheet requires. The ratio is then
 0.995 to 0.997 at ss_cold and the same sample ends at 2.18% or less.
+
+Comparator copy of 2x on the schematic
+--------------------------------------
+
+The first comparator bench of the model drove the comparator from a copy of
+the cell's output mirror as the schematic drew it, one 12 um device beside
+a 4 um diode. At 5 nA in the diode the copy gave 10.1 nA, not 15 nA, because
+the two widths fall in different model bins and differ in threshold. The
+drawn core has three 4 um devices, which give 2.95x, and LVS had matched
+them to the single schematic device. The schematic now holds three 4 um
+devices, as drawn.
+
+Model selection time 47% long
+-----------------------------
+
+The first fitted model let every share relax with one time constant, taken
+from the decision after a reset (6.5 us). In a swap the old winner's share
+then fell as slowly as the new one's rose, and the model's selection took
+22.2 us against 15.1 us on the transistors. The core bench shows the old
+winner's output gone 1.6 us after the swap and the new one up after 8.3 us,
+because the new winner's v_i must first charge up to the holder's level on
+its lead. The model now lets a challenger take part only after that charge
+(takeover_fc, fitted from the same swap with the holder's feedback on) and
+lets a falling share follow its own time constant. The error fell to 15.5%.
+
+Slow sweeps under the sign-off simulator settings
+-------------------------------------------------
+
+The model bench first found the two-flag band and the feedback with DC
+sweeps of the challenger in 0.02 nA steps. Under the settings that signoff
+gives ngspice (HSPICE compatibility among them) one sweep of 1000 points
+took 2.5 to 6 minutes, against 25 seconds without them. The band and the
+feedback now come from bisections on operating points in one session, and
+the whole bench takes about 2 CPU-minutes.
