@@ -92,22 +92,8 @@ if {$done eq "" || $range_err || $stall_err} {
     puts stderr "calibration does not end in done: range_err $range_err, stall_err $stall_err"
     exit 1
 }
-set clocks [llength [lmap rise [vcd::rises $logic clk_l] {
-    expr {$rise > [lindex $releases 0] && $rise <= $done ? $rise : [continue]}
-}]]
-set codes {}
-for {set cell 0} {$cell < 8} {incr cell} {
-    set code 0
-    foreach bit {0 1 2 3} {
-        set value [vcd::at $logic code${cell}_${bit}_l $done]
-        if {$value ni {0 1}} {
-            puts stderr "code bit $cell.$bit is $value after done"
-            exit 1
-        }
-        incr code [expr {$value << $bit}]
-    }
-    lappend codes $code
-}
+set clocks [vcd::clocks $logic clk_l [lindex $releases 0] $done]
+set codes [vcd::codes $logic $done]
 
 # trimmed switch points, hysteresis off, cal low
 set deck {}

@@ -48,22 +48,8 @@ if {[llength $dones] == 0 || [llength $faults] > 0} {
     exit 0
 }
 set done [lindex $dones 0]
-set clocks [llength [lmap rise [vcd::rises $logic clk_l] {
-    expr {$rise > [lindex $releases 0] && $rise <= $done ? $rise : [continue]}
-}]]
-set codes {}
-for {set cell 0} {$cell < 8} {incr cell} {
-    set code 0
-    foreach bit {0 1 2 3} {
-        set value [vcd::at $logic code${cell}_${bit}_l $done]
-        if {$value ni {0 1}} {
-            puts stderr "code bit $cell.$bit is $value after done"
-            exit 1
-        }
-        incr code [expr {$value << $bit}]
-    }
-    lappend codes $code
-}
+set clocks [vcd::clocks $logic clk_l [lindex $releases 0] $done]
+set codes [vcd::codes $logic $done]
 
 # last calibration winner, from the flags at the last sampling edge
 set edges [lmap fall [vcd::falls $logic clk_l] {expr {$fall < $done ? $fall : [continue]}}]

@@ -21,18 +21,6 @@ set swaps {50e-6 110e-6}
 set ramp 1e-6
 set stop 171e-6
 
-proc spice_body {file} {
-    set handle [open $file]
-    set lines {}
-    foreach line [split [read $handle] \n] {
-        if {![string match -nocase .include* [string trim $line]]} {
-            lappend lines $line
-        }
-    }
-    close $handle
-    return [join $lines \n]
-}
-
 # one batch ngspice run in the run folder, its printed values as a dict
 proc run_deck {name text} {
     global dir
@@ -189,9 +177,9 @@ proc core_net {path} {
 proc selection_deck {} {
     global root control_head stop
     set text [list [header "jerwin model: selection stimulus on the transistors"]]
-    lappend text [spice_body [file join $root spice jerwin.spice]] \
-        [spice_body [file join $root benches fixture.spice]] \
-        [spice_body [file join $root benches codes.spice]] \
+    lappend text [session::body [file join $root spice jerwin.spice]] \
+        [session::body [file join $root benches fixture.spice]] \
+        [session::body [file join $root benches codes.spice]] \
         ".param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=0" \
         "vsup vdd_s 0 {vdd}" "vhyst d_hyst_en 0 {vdd}" "vcal d_cal 0 0" "vrst d_wta_rst 0 0" "vthr d_thr_low 0 0"
     for {set cell 0} {$cell < 8} {incr cell} {

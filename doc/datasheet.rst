@@ -7,16 +7,75 @@ cascoded PMOS mirror behind an NMOS common-gate stage, so the sensor pin
 rests near 0.42 V and its capacitance stays off the mirror gate. The cells
 share a 10 nA tail on v_c. The winner's M2 carries the tail, a 3x copy of
 it is compared with a 10 nA sink to give the flag, and a 1x copy goes to
-iwin. While hyst_en is high the flagged cell also receives 5 nA of
+iwin. While hyst_en is high the flagged cell also receives about 5 nA of
 excitatory feedback, so the holder yields only to a challenger about 31%
-stronger (hysteresis bench at typical, in the signoff run of ``make test``).
+stronger.
 
 Every cell has a 4-bit trim DAC that sinks about 0.41 nA per LSB (2% of
-20 nA, referred to the pin) from its input node. The codes come from a
-start-up calibration by jerwin_cal. While cal is high each mirror takes a copy of iref in place of
-its pin, the network is reset while the clock is low and decides while it
-is high, and the winner's code is raised by one. After eight successive
-distinct winners cal falls and done rises.
+20 nA) from its input node. The codes come from a start-up calibration by
+the controller jerwin_cal, which is delivered as synthesisable
+SystemVerilog (rtl/jerwin_cal.sv) and runs on a 5 kHz clock.
+
+Unless a figure says otherwise, it comes from the signoff run of ``make test`` in a clean clone of commit 722a37e, on the extracted WTA
+core (capacitance only) with the bias generator, trim DACs and comparators
+schematic, with junction areas and estimated wire loads. Such figures are
+marked as extracted. Figures marked as model come from the real-number
+model fed with transistor-level parameters of the same run.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - level
+     - description
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+     - shared with the readout logic
+   * - in0 to in7
+     - current drawn out of the pin
+     - 0 to 40 nA, 20 nA nominal
+     - sensor inputs, resting near 0.42 V
+   * - ibias
+     - current drawn out of the pin
+     - 20 nA
+     - bias generator input, sets every current of the IP
+   * - iref
+     - current into the pin
+     - the sensors' operating level
+     - calibration reference, copied once for every cell
+   * - iwin
+     - current out of the pin
+     - 10 nA
+     - copy of the tail from the winning cell
+   * - flag0 to flag7
+     - digital out
+     - vdd logic
+     - winner flags
+   * - cal
+     - digital in
+     - vdd logic
+     - each mirror takes its reference sink in place of its pin
+   * - wta_rst
+     - digital in
+     - vdd logic
+     - turns the tail off, so the network restarts balanced
+   * - thr_low
+     - digital in
+     - vdd logic
+     - lowers the flag threshold from a third of the tail to a tenth
+   * - hyst_en
+     - digital in
+     - vdd logic
+     - enables the excitatory feedback of the flagged cell
+   * - code0_0 to code7_3
+     - digital in
+     - vdd logic
+     - trim codes, four bits a cell, bit 0 first
 
 Operating conditions
 --------------------
@@ -59,136 +118,20 @@ Operating conditions
      - 5
      -
      - kHz
-
-Characteristics
----------------
-
-From the same signoff run as the table in the README, on the extracted WTA
-core with the other blocks schematic. LSB, sink spread and calibration
-level come from the resolution bench's report of each sample.
-
-.. list-table::
-   :header-rows: 1
-
-   * - parameter
-     - typical
-     - worst over corners
-     - limit
-   * - challenger lead at which the holder yields
-     - 30.9 to 31.1%
-     - 30.6 to 31.6%
-     - 10 to 40%
-   * - selection time, 20 and 30 nA swapped
-     - 15.1 us
-     - 15.5 us
-     - 20 us
-   * - peaking of the winner loop, 20 and 40 nA
-     - 0 dB
-     - 0 dB
-     - 2.3 dB
-   * - lead needed after trim
-     - 1.09 to 2.57%
-     - 2.59%
-     - 4%
-   * - lead needed untrimmed
-     - 4.41 to 9.60%
-     - 10.49%
-     - 10%, stretch
-   * - winner current move, 50 mV ripple
-     - 1.29%
-     - 1.81%
-     - 10%
-   * - start-up to one correct flag
-     - 20.6 us
-     - 27.7 us
-     - 100 us
-   * - supply current, inputs at 20 nA
-     - 0.629 uA
-     - typical only
-     - 2 uA
-   * - calibration clocks
-     - 13 to 26
-     - 34
-     - 160
-   * - residual spread after calibration
-     - 0.96 to 2.66%
-     - 2.66%
-     - 3%
-   * - mean LSB at the pin, per sample
-     - 1.96 to 2.11% of 20 nA
-     - 1.92 to 2.11%
-     -
-   * - reference sink spread, peak to peak
-     - 0.19 to 0.33%
-     - 0.35%
-     -
-   * - calibration level over operating level
-     - 0.999 to 1.002
-     - 0.995 to 1.006
-     -
-   * - flags' fall after wta_rst rises
-     - 8.5 to 9.9 us
-     - 8.4 to 9.9 us
-     -
-   * - wiring capacitance of v_i, extracted
-     - 11.1 to 12.8 fF
-     -
-     - 30 fF
-   * - wiring capacitance of v_c, extracted
-     - 108.8 fF
-     -
-     -
-
-Offsets before and after trim
------------------------------
-
-Switch points of one mismatch sample (typical corner, sample 1 of the
-resolution bench in the same signoff run). A switch point is the extra
-input, in percent of 20 nA, that a cell needs to take the flag from the
-other seven at 20 nA. It is negative for the cell that wins untrimmed.
-
-.. list-table::
-   :header-rows: 1
-
-   * - cell
-     - before trim, %
-     - code
-     - after trim, %
-   * - 0
-     - 2.84
+   * - rst_n of jerwin_cal after the supply reaches 90%
      - 2
-     - 2.16
-   * - 1
-     - 0.65
-     - 3
-     - 2.36
-   * - 2
-     - 4.61
-     - 1
-     - 1.94
-   * - 3
-     - -0.92
-     - 3
-     - 1.04
-   * - 4
-     - 1.67
-     - 2
-     - 1.04
-   * - 5
-     - 0.85
-     - 2
-     - 0.31
-   * - 6
-     - 2.70
-     - 1
-     - -0.39
-   * - 7
-     - 1.20
-     - 2
-     - 0.55
+     -
+     -
+     - ms
 
 Modes
 -----
+
+In normal operation cal, wta_rst and thr_low are low and the codes are
+frozen. The network follows its inputs continuously, and the flag of the
+strongest input is high. With hyst_en high the holder keeps its flag until a
+challenger leads it by the hysteresis. With hyst_en low two inputs closer
+than the two-flag band (about 0.4%) both raise their flags.
 
 .. list-table::
    :header-rows: 1
@@ -214,8 +157,159 @@ Modes
      - 0
      - frozen
 
-Calibration logic
------------------
+Characteristics
+---------------
+
+Typical is tt at 1.8 V and 27 C. The worst case is taken over tt, ss_cold
+(1.62 V, 0 C, high resistance and capacitance) and ff_hot (1.98 V, 70 C, low
+resistance and capacitance), and over ten fixed-seed mismatch samples a
+corner where the row has samples.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - typical
+     - worst
+     - limit
+     - source
+   * - challenger lead at which the holder yields
+     - 30.9 to 31.1%
+     - 30.6 to 31.6%
+     - 10 to 40%
+     - extracted
+   * - selection time, 20 and 30 nA swapped
+     - 15.1 us
+     - 15.5 us (ss_cold)
+     - 20 us
+     - extracted
+   * - extra flag edges after a swap
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - peaking of the winner loop, 20 and 40 nA
+     - 0 dB
+     - 0 dB
+     - 2.3 dB
+     - extracted
+   * - wrong flags, 4% lead after trim
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - lead needed after trim
+     - 1.09 to 2.18%
+     - 2.21% (ss_cold, ff_hot)
+     - 4%
+     - extracted
+   * - lead needed untrimmed
+     - 4.41 to 9.60%
+     - 10.49% (ss_cold)
+     - 10%, stretch
+     - extracted
+   * - flag glitches, 50 mV ripple at 1 and 10 MHz
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - winner current move, 50 mV ripple
+     - 1.23% (1 MHz), 0.73% (10 MHz)
+     - 1.73% (ss_cold, 1 MHz)
+     - 10%
+     - extracted
+   * - winner current move, 100 mV ripple
+     - 2.60% (1 MHz), 2.75% (10 MHz)
+     - 4.11% (ss_cold, 1 MHz)
+     - 10%, stretch
+     - extracted
+   * - start-up, supply at 90% to one correct flag
+     - 20.6 us
+     - 27.7 us (ss_cold)
+     - 100 us
+     - extracted
+   * - supply current, inputs at 20 nA
+     - 0.629 uA
+     - typical only
+     - 2 uA
+     - extracted
+   * - calibration clocks
+     - 13 to 25
+     - 28 (ss_cold)
+     - 160
+     - model
+   * - residual spread after calibration
+     - 0.96 to 2.45%
+     - 2.45% (tt)
+     - 3%
+     - model
+   * - mean LSB at the pin, per sample
+     - 1.96 to 2.11%
+     - 1.92 to 2.11%
+     - 
+     - extracted
+   * - worst code step error
+     - 
+     - 0.18 LSB
+     - 
+     - extracted
+   * - reference sink spread, peak to peak
+     - 0.19 to 0.33%
+     - 0.35% (ss_cold)
+     - 
+     - extracted
+   * - calibration level over operating level
+     - 0.999 to 1.002
+     - 0.995 to 1.006
+     - 
+     - extracted
+   * - flags' fall after wta_rst rises
+     - 8.5 to 9.9 us
+     - 8.4 to 9.9 us
+     - 
+     - extracted
+   * - wiring capacitance of v_i
+     - 12.8 fF, largest
+     - 
+     - 30 fF
+     - layout
+   * - wiring capacitance of v_c
+     - 108.8 fF
+     - 
+     - 
+     - layout
+
+The LSB, sink spread, calibration level and flag fall come from each
+sample's resolution run. The core alone, with the bias generator and the
+comparators as its neighbours (signoff/wta_core.toml), selects in 13.3 us at
+tt and 13.7 us at ss_cold. Its DRC is clean, LVS matches and the planted
+layout fault (a v_c strap cut short) fails LVS.
+
+Calibration
+-----------
+
+After rst_n is released, jerwin_cal clears the codes, sets cal and holds
+hysteresis off. While cal is high each mirror takes its own copy of iref in
+place of its pin, so the live sensor currents do not matter. In each clock
+the network is held in reset while clk is low and decides while clk is
+high. The flags are sampled on the falling edge, at the end of the 100 us
+decision window, and on the rising edge the code of the sampled winner is
+raised by one, so the reset releases with the new code in place. Several
+flags count as the lowest index.
+
+A clock with no flag raises nothing and sets thr_low for the next decision,
+because three or more tied cells share the tail below a third of it. Four
+flagless clocks in a row raise stall_err. Eight successive distinct winners
+end the calibration: cal falls and done rises. A winner whose code is
+already 15 raises range_err. Either error stops the calibration with cal
+and thr_low low. hyst_en follows hyst_req only from the clock after cal
+falls, so the last calibration winner is not locked in while the mirrors
+move from the reference copies back to the pins.
+
+The DAC line carries the gates of 120 units on 5 nA. From power-up its
+full-scale current settles within 1% in 1.45 to 1.61 ms (``make
+dac-startup``, at tt and at the slow and fast crossings, schematic), so
+rst_n must be released at least 2 ms after the supply reaches 90%.
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +329,7 @@ Calibration logic
    * - flag
      - in
      - 8
-     - winner flags
+     - winner flags, asynchronous to clk
    * - hyst_req
      - in
      - 1
@@ -244,10 +338,14 @@ Calibration logic
      - out
      - 32
      - four bits a cell, cell i at [4i+3:4i]
-   * - cal, wta_rst, thr_low, hyst_en
+   * - cal, thr_low, hyst_en
      - out
      - 1 each
-     - network controls
+     - network controls, registered
+   * - wta_rst
+     - out
+     - 1
+     - cal and not clk, combinational by design
    * - done
      - out
      - 1
@@ -261,9 +359,117 @@ Calibration logic
      - 1
      - four decisions in a row without a flag
 
-A decision with several flags counts as the lowest index. A decision with
-no flag raises nothing and sets thr_low for the next one, because three or
-more tied cells share the tail below the I_b/3 threshold.
+The flag inputs come from the analog network with no clock. The SDC
+(flow/jerwin_cal.sdc) bounds their delay into the block and checks no hold
+on them, because they are long settled when the falling edge samples them.
+wta_rst carries clk itself and is bounded in the same way.
+
+The logic bench (``logic`` in signoff/jerwin.toml, tb/) checks jerwin_cal
+around the network model in Icarus. Its cases are a winner that moves after
+every raise, so that done follows exactly eight raises, a winner that comes
+back, hyst_en held low until the clock after cal falls, tied cells with
+thr_low, a stall, thr_low low again after stall_err, range_err at code 15,
+a reset in the middle of calibration, and the model's flag timing (flags
+fall a delay after wta_rst and never in the step of a falling clock edge).
+It reports 0 failed checks, and with the planted fault that samples the
+flags on the rising edge it reports 95. The reset test runs jerwin_cal alone
+from power-up with the flags and hyst_req unknown, and finds no output
+unknown after reset.
+
+jerwin_cal goes through the stock OpenROAD flow on sky130hd (``flow``,
+flow/). It routes with no violation, and its worst slack, each corner alone
+with a 5% derate, is as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - setup slack
+     - hold slack
+   * - slow (ss, 100 C, 1.60 V)
+     - 7.885 ns
+     - 0.574 ns
+   * - fast (ff, -40 C, 1.95 V)
+     - 9.315 ns
+     - 0.182 ns
+
+The setup figure is the 10 ns bound on wta_rst. The register paths have
+about 100 us of slack at 5 kHz.
+
+Full transistor calibration
+---------------------------
+
+``make calibration`` runs jerwin_cal in ngspice through d_cosim against the
+whole transistor circuit at typical until done, once with nominal devices
+and once for each of mismatch samples 1 and 2 of the resolution bench, and
+then finds each trimmed cell's switch point by bisection. signoff runs no
+single mismatch sample, so the record takes two. With nominal devices all
+eight cells tie, every decision first comes out flagless, thr_low resolves
+it, and the calibration ends in done after 15 clocks with every code at 1.
+Each cell then needs 0.38% of lead to raise its flag against the seven
+others, as the share curve of the tied cells sets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - clocks
+     - codes, cells 0 to 7
+     - largest lead after trim
+   * - nominal
+     - 15
+     - 1 1 1 1 1 1 1 1
+     - 0.38%
+   * - sample 1
+     - 17
+     - 1 2 1 3 2 2 1 2
+     - 2.02%
+   * - sample 2
+     - 13
+     - 1 2 2 2 1 1 1 1
+     - 2.50%
+
+For both samples the model in the resolution bench gives the same codes,
+with 16 and 13 clocks, and trimmed switch points within 0.07% of these
+(tt samples 1 and 2 of the signoff run of ``make test`` in a clean clone of commit 722a37e). The function bench
+calibrates nominal devices through d_cosim at every corner, with in3 at
+30 nA and the other sensors at 10 nA, and ends in done after 15 clocks at
+each.
+
+Offsets before and after trim
+-----------------------------
+
+A cell's switch point is the extra input, in percent of 20 nA, that it
+needs to take the flag from the other seven at 20 nA. Untrimmed, it is the
+cell's offset, negative for the cell that wins untrimmed. After trim it is
+the lead the cell needs against the strongest other cell, which the
+resolution row holds under 4%.
+
+.. image:: offsets_trim.png
+
+The plot shows every cell of the ten samples at each corner, from the
+resolution runs of the signoff run of ``make test`` in a clean clone of commit 722a37e (extracted, codes from the
+model). The table gives their ranges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - untrimmed
+     - trimmed
+     - codes
+   * - tt
+     - -5.23 to 9.60%
+     - -0.79 to 2.18%
+     - 1 to 5
+   * - ss_cold
+     - -5.71 to 10.49%
+     - -0.71 to 2.21%
+     - 1 to 6
+   * - ff_hot
+     - -4.75 to 8.51%
+     - -0.68 to 2.21%
+     - 1 to 5
 
 Hysteresis against the holder's level
 -------------------------------------
@@ -291,6 +497,13 @@ bench, which agree within 0.2%.
      - 16.8%
      - 28.3%
 
+.. image:: hysteresis_loop.png
+
+The hysteresis loop at tt (extracted, the same run): the flags of cell 2 and
+cell 5 against the lead of in5 over in2. The branch on the right is cell 2
+holding while in5 rises, the branch on the left cell 5 holding while in2
+rises.
+
 Calibration level
 -----------------
 
@@ -300,18 +513,127 @@ iref must therefore match the current that the sensors draw through their
 mirrors at the operating level, pin loads included. In the bench each
 20 nA sensor draws 20.4 nA with its 1 GOhm pin load, and the iref pin load
 takes about 1 nA, so the bench's iref source gives 21.4 nA. A source of
-20 nA would put calibration at 0.93 of the operating level, and the
-worst residual spread over the mismatch run would reach 3.07%. The
-calibration model takes the measured ratio from each sample's resolution
-run.
+20 nA would put calibration at 0.93 of the operating level, and the worst
+residual spread over the mismatch run would reach 3.07%. The calibration
+model takes the measured ratio from each sample's resolution run.
+
+Dynamics
+--------
+
+.. image:: selection_transient.png
+
+Selection transient (extracted, the same run): the flags of cells 1 and 6 at the
+three corners as 30 nA moves from cell 1 to cell 6 within 1 us, the other
+inputs at 20 and 10 nA, hysteresis on. The new winner's flag rises about
+10 us after the swap and the old one's falls about 5 us later, so both are
+high together for a few microseconds. The selection time counts until both
+have changed.
+
+.. image:: stability_response.png
+
+Winner loop response (extracted, the same run): v_c against the winning input
+current at 20 and 40 nA at the three corners, the other inputs 2% below and
+hysteresis off, normalised to its low-frequency value. No curve rises above
+its low-frequency level.
+
+.. image:: ripple_current.png
+
+Winner current under 50 mV of square supply ripple at 1 and 10 MHz
+(extracted, tt, the same run), raw and averaged over each ripple period,
+against its mean before the ripple, with the challenger 2% below.
+
+Network model
+-------------
+
+model/jerwin_model.sv is a real-number model of the network. Each input
+passes a first-order mirror lag. The net drive of a cell is its mirror
+current less its trim DAC current, plus the feedback current while its flag
+and hyst_en are high. The tail is shared by a softmax of the drives, whose
+width follows from the two-flag band at the comparator's threshold. A
+challenger takes part in that share only after its v_i has charged to the
+holder's level on its lead (takeover_fc), and a rising or falling share
+follows its own time constant. Each comparator is a lag on its share with a
+threshold of a fixed share of the tail, lowered by thr_low, and the flags
+fall a measured delay after wta_rst rises.
+
+The model bench (``model`` in signoff/jerwin.toml) fits the parameters at
+the corner it runs at, from block benches through the same netlists: the
+core with its comparator inputs held (tail, output copy, DAC LSB, two-flag
+band, feedback current, the takeover after a swap with the holder's
+feedback on, the decision after a reset and the fall at a reset), and the
+comparator driven by three copies of the drawn output device (thresholds
+and delays). It then runs the selection stimulus on the whole transistor
+circuit and on the model. model/typical.params holds the parameters at tt
+(``make model-params``), which the resolution bench uses for the time
+constants and thresholds while it measures each sample's offsets, DAC
+weights, sink errors, calibration level, band and flag fall.
+
+The parameters fitted at tt in the signoff run of ``make test`` in a clean clone of commit 722a37e are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - from
+   * - tau_mirror_us
+     - 0.24
+     - pin of the new winner after the swap
+   * - band_pct
+     - 0.361
+     - two-flag band of the core, holder at 30 nA
+   * - tau_share_us
+     - 6.60
+     - decision after a reset, 2.86 us to the trip
+   * - tau_fall_us
+     - 0.05
+     - old winner's output, down 1.64 us after the swap (the floor of the fit)
+   * - takeover_fc
+     - 26.7
+     - new winner's output, up 8.34 us after the swap
+   * - thr_share
+     - 0.352
+     - comparator trip of 11.1 nA against a full output of 31.7 nA
+   * - thr_low_share
+     - 0.106
+     - comparator trip of 3.36 nA with thr_low
+   * - tau_comp_us
+     - 4.50
+     - comparator delays of 1.85 us up and 4.95 us down
+   * - fb_na
+     - 5.23
+     - takeover of the challenger moved from 30.00 to 35.23 nA
+   * - flag_fall_ns
+     - 6476
+     - core's fall at a reset and the comparator's fall
+   * - DAC LSB
+     - 2.007% of 20 nA
+     - DAC currents at code 15 (row dac_lsb, 1.8 to 2.2%)
+
+On the selection stimulus the transistors change both flags 15.1 and
+14.9 us after the two swaps, and the model 12.8 us after each, so the
+model's selection time is 15.5% short (row model_agreement, at most 20%).
+The aim of 10% is missed. In the transistor circuit the old winner's flag
+falls about 5 us after the new one rises, while the model lowers the old
+share as soon as the new winner takes over. The planted fault with DAC
+units of half length raises the fitted LSB to 3.87%, which the row dac_lsb
+catches.
 
 Limitations
 -----------
 
-The DAC line carries about 30 pF of unit gates on 5 nA. By that estimate it
-needs about 2 ms after power-up to settle, and calibration must not start
-before then. This has not been simulated yet.
-
-The WTA core is drawn and extracted (capacitance only). The bias
+The WTA core is drawn and extracted with capacitance only. The bias
 generator, trim DACs and comparators stay schematic, with junction areas
 and estimated wire loads.
+
+The model's share follows the fitted takeover of a swap with the holder's
+feedback on. Without feedback the core's old winner drops its share within
+about 2 us, faster than the model lets it, so the model's selection time is
+meant for the hysteresis case of the selection stimulus.
+
+.. image:: wta_core_layout.png
+
+Layout of the WTA core (``make layout-plot``), 243 um by 185 um: four
+groups of two neighbouring cells, each interleaving its M1 devices and its
+mirror pairs between rows of dummies, with v_c fed from the tail at the
+centre.

@@ -88,3 +88,31 @@ proc vcd::rises {changes name} {
 proc vcd::falls {changes name} {
     edges $changes $name 1 0
 }
+
+# rises of a clock after one time and up to another
+proc vcd::clocks {changes name after until} {
+    set count 0
+    foreach rise [rises $changes $name] {
+        if {$rise > $after && $rise <= $until} {
+            incr count
+        }
+    }
+    return $count
+}
+
+# the eight 4-bit trim codes just after a time, from nets codeK_B_l
+proc vcd::codes {changes time} {
+    set codes {}
+    for {set cell 0} {$cell < 8} {incr cell} {
+        set code 0
+        foreach bit {0 1 2 3} {
+            set value [at $changes code${cell}_${bit}_l $time]
+            if {$value ni {0 1}} {
+                return -code error "code bit $cell.$bit is $value at [format %.6g $time] s"
+            }
+            incr code [expr {$value << $bit}]
+        }
+        lappend codes $code
+    }
+    return $codes
+}

@@ -38,3 +38,16 @@ check_error vcd.garbled {vcd::read [file join $test_vcd::cases garbled.dump]} "*
 check_error vcd.no_timescale {vcd::read [file join $test_vcd::cases no_timescale.dump]} "*has no timescale*"
 check_error vcd.no_nets {vcd::read [file join $test_vcd::cases no_nets.dump]} "*declares no nets*"
 check_error vcd.missing_file {vcd::read [file join $test_vcd::cases none.dump]} "*does not exist*"
+check vcd.clocks_window {
+    set changes [vcd::read [file join $test_vcd::cases codes.dump]]
+    expr {[vcd::clocks $changes clk_l 100e-6 300e-6] == 2 && [vcd::clocks $changes clk_l 0 1] == 3}
+}
+check vcd.codes_order {
+    set changes [vcd::read [file join $test_vcd::cases codes.dump]]
+    expr {[vcd::codes $changes 200e-6] eq {0 0 5 0 0 0 0 0}
+          && [vcd::codes $changes 300e-6] eq {0 0 5 0 0 0 0 8}
+          && [vcd::codes $changes 100e-6] eq {0 0 0 0 0 0 0 0}}
+}
+check_error vcd.codes_unknown {
+    vcd::codes [vcd::read [file join $test_vcd::cases codes.dump]] 500e-6
+} "*code bit 0.1 is x*"

@@ -26,69 +26,78 @@ readout logic.
 ## Results
 
 Every figure comes from the `signoff run` of `make test` in a clean clone of
-commit add2e8b (`bash .ci/run` with an empty HOME). The WTA core is drawn
+commit 722a37e (`bash .ci/run` with an empty HOME). The WTA core is drawn
 and extracted (capacitance only), and the bias generator, trim DACs and
 comparators are schematic with estimated wire loads. The table marks this
 source as extracted. Typical is tt at 1.8 V and 27 C. The worst case is
 taken over tt, ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), and over ten
-fixed-seed mismatch samples a corner where the row has samples. Calibration
-figures come from the calibration model fed with each sample's
-transistor-level offsets, DAC weights, sink errors and calibration level.
+fixed-seed mismatch samples a corner where the row has samples. Model
+figures come from the real-number model fed with transistor-level
+parameters of the same run. signoff/jerwin.toml and signoff/wta_core.toml
+both end in SIGNOFF PASS.
 
 | row | limit | typical | worst | source | status |
 |---|---|---|---|---|---|
-| function errors | 0 | 0 | 0 | extracted | met |
+| function errors, typical and every corner | 0 | 0 | 0 | extracted, logic in d_cosim | met |
 | wrong flags, 4% lead after trim | 0 | 0 (10 samples) | 0 | extracted | met |
-| lead needed after trim | at most 4% | 1.09 to 2.57% | 2.59% (ff_hot) | extracted | met |
-| lead needed after trim, stretch | at most 2% | 1.09 to 2.57% | 2.59% (ff_hot) | extracted | missed, stretch |
+| lead needed after trim | at most 4% | 1.09 to 2.18% | 2.21% (ss_cold, ff_hot) | extracted | met |
+| lead needed after trim, stretch | at most 2% | 1.09 to 2.18% | 2.21% | extracted | missed, stretch |
 | lead needed untrimmed, stretch | at most 10% | 4.41 to 9.60% | 10.49% (ss_cold) | extracted | missed, stretch |
-| calibration clocks | at most 160 | 13 to 26 | 34 (ss_cold) | model | met |
-| residual spread after calibration | at most 3% | 0.96 to 2.66% | 2.66% (tt) | model | met |
+| calibration clocks | at most 160 | 13 to 25 | 28 (ss_cold) | model | met |
+| residual spread after calibration | at most 3% | 0.96 to 2.45% | 2.45% (tt) | model | met |
+| calibration handover, one LSB raise | 0 errors | 0 | 0 | extracted | met |
 | hysteresis, challenger lead to yield | 10 to 40% | 30.9 to 31.1% | 30.6 to 31.6% | extracted | met |
 | selection time, 20 and 30 nA swapped | at most 20 us | 15.1 us | 15.5 us (ss_cold) | extracted | met |
 | extra flag edges after a swap | 0 | 0 | 0 | extracted | met |
 | loop peaking, winner at 20 and 40 nA | at most 2.3 dB | 0 dB | 0 dB | extracted | met |
 | flag glitches, 50 mV ripple | 0 | 0 | 0 | extracted | met |
-| winner current move, 50 mV ripple | at most 10% | 1.29% (1 MHz), 0.65% (10 MHz) | 1.81% (ss_cold, 1 MHz) | extracted | met |
+| winner current move, 50 mV ripple | at most 10% | 1.23% (1 MHz), 0.73% (10 MHz) | 1.73% (ss_cold, 1 MHz) | extracted | met |
 | flag glitches, 100 mV ripple, stretch | 0 | 0 | 0 | extracted | met |
-| winner current move, 100 mV ripple, stretch | at most 10% | 2.63% (1 MHz), 2.73% (10 MHz) | 4.14% (ss_cold, 1 MHz) | extracted | met |
+| winner current move, 100 mV ripple, stretch | at most 10% | 2.60% (1 MHz), 2.75% (10 MHz) | 4.11% (ss_cold, 1 MHz) | extracted | met |
 | start-up, supply at 90% to one correct flag | at most 100 us | 20.6 us | 27.7 us (ss_cold) | extracted | met |
 | supply current, inputs at 20 nA | at most 2 uA | 0.629 uA | typical only | extracted | met |
-| calibration handover, one LSB raise | 0 errors | 0 | 0 | extracted | met |
+| model agreement, selection time | at most 20% | 15.5% | typical only | model against extracted | met |
+| DAC LSB fitted for the model | 1.8 to 2.2% | 2.007% | typical only | schematic DAC | met |
+| logic bench, failed checks | 0 | 0 | no corner | logic around the model | met |
+| reset test, unknown outputs | 0 | 0 | no corner | logic | met |
+| flow, routing and DRC violations | 0 | 0 | | OpenROAD, sky130hd | met |
+| flow, setup slack, slow and fast, 5% derate | at least 0 | | 7.885 ns | OpenROAD, sky130hd | met |
+| flow, hold slack, slow and fast, 5% derate | at least 0 | | 0.182 ns (fast) | OpenROAD, sky130hd | met |
+| planted faults (DAC units, bias master, flag edge) | caught | | | | met |
 | core alone, selection time | at most 20 us | 13.3 us | 13.7 us (ss_cold) | extracted | met |
 | core alone, largest C(v_i) wiring | at most 30 fF | 12.8 fF | 12.8 fF | extracted | met |
 | core DRC, LVS, layout fault | clean, match, caught | | | layout | met |
-| model agreement | at most 20% | | | | not built |
-| logic bench, reset test, flow | | | | | not built |
 
-The selection time at ss_cold misses its design goal of 10 us. On the
-schematic it was 6.8 us with a first damping capacitor of 2 um by 2 um
-alone, and 11.0 us with the final 1.5 um capacitor and the comparator's
-integrating capacitor (single selection runs at ss_cold). The extracted
-core, with 109 fF of wiring on v_c against an
-estimate of 20 fF, brings it to 15.5 us.
+The model agreement misses its aim of 10%, and the selection time at
+ss_cold misses its design goal of 10 us. On the schematic the selection
+took 6.8 us with a first damping capacitor of 2 um by 2 um alone, and
+11.0 us with the final 1.5 um capacitor and the comparator's integrating
+capacitor (single selection runs at ss_cold). The extracted core, with
+109 fF of wiring on v_c against an estimate of 20 fF, brings it to 15.5 us.
+The two missed stretch rows stand in signoff/pending with their best
+figures.
 
-signoff/jerwin.toml ends in SIGNOFF OPEN, with the model, logic and flow
-rows open, and signoff/wta_core.toml in SIGNOFF PASS. The CI run took 25
-minutes on 8 cores and about 178 CPU-minutes, taken from the spans of the
-run folders.
+The CI run took 29 minutes on 8 cores and about 190 CPU-minutes, taken
+from the spans of the run folders (the flow runs on two cores).
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| resolution | 30 | 95.1 |
-| ripple | 12 | 43.4 |
-| function | 3 | 14.0 |
-| core (wta_core.toml) | 3 | 6.6 |
-| startup | 3 | 4.0 |
-| stability | 6 | 3.8 |
-| handover | 3 | 3.2 |
-| hysteresis | 3 | 2.8 |
-| selection | 3 | 2.7 |
-| supply | 1 | 0.6 |
+| resolution | 30 | 90.2 |
+| ripple | 12 | 48.2 |
+| function | 3 | 10.9 |
+| core (wta_core.toml) | 3 | 8.0 |
+| stability | 6 | 4.6 |
+| handover | 3 | 3.9 |
+| startup | 3 | 3.8 |
+| selection | 3 | 3.2 |
+| hysteresis | 3 | 2.9 |
+| model | 1 | 2.8 |
+| flow | 1 | 2.9 wall, about 4 on two cores |
+| supply | 1 | 0.5 |
+| logic | 1 | 0.1 |
 
-DRC, LVS, extraction and the layout fault took about one CPU-minute more.
-The rows not built yet, and every part of the specification not built
-yet, are listed in signoff/pending.
+The three planted faults of signoff/jerwin.toml took 170 s and DRC, LVS,
+extraction and the layout fault about one CPU-minute.
 
 ## Use
 
@@ -109,13 +118,17 @@ Records that CI does not run are make targets as well.
 | `make layout-plot` | draws doc/wta_core_layout.png from that layout |
 | `make hysteresis-levels` | hysteresis with the holder at 10, 20 and 40 nA, with ibias fixed and scaled |
 | `make crossings` | the shortest bench of each block at the crossings of the corner ranges (doc/crossings.rst) |
+| `make calibration` | full calibration by jerwin_cal in d_cosim on the transistors at typical, nominal and two mismatch samples |
+| `make dac-startup` | settling of the DAC line from power-up at typical and the slow and fast crossings |
+| `make model-params` | model/typical.params from the model bench at typical |
+| `make plots RUN=...` | the datasheet's plots from the spec folder of a signoff run (needs gnuplot) |
 
-The project needs ngspice (45), Icarus Verilog (13), Magic, Netgen and
-KLayout, Tcl 8.6, GNU make, the SKY130 kit under `$PDK_ROOT`, and `signoff`,
-the sign-off tool that judges every figure against the specification's
-locked limits. Only a run that ends in SIGNOFF PASS is signed off. Today's
-run of signoff/jerwin.toml ends in SIGNOFF OPEN, because the rows and parts
-in signoff/pending are not met or not built yet.
+The project needs ngspice (45), Icarus Verilog (13), Magic, Netgen,
+KLayout, OpenROAD and Yosys with the OpenROAD flow scripts under
+`$FLOW_HOME`, Tcl 8.6, GNU make and patch, the SKY130 kit under
+`$PDK_ROOT`, and `signoff`, the sign-off tool that judges every figure
+against the specification's locked limits. Only a run that ends in SIGNOFF
+PASS is signed off. gnuplot is needed only for `make plots`.
 
 ## Blocks
 
@@ -129,6 +142,8 @@ in signoff/pending are not met or not built yet.
 | winner comparator | spice/winner_comp.spice | 3x copy against a 10 nA sink (3 nA with thr_low) on a 16 fF integrating capacitor, inverter chain to the flag, nand of flag and hyst_en for the feedback switch |
 | top | spice/jerwin.spice | the blocks above, no devices of its own |
 | calibration logic | rtl/jerwin_cal.sv | reset and decide phases, winner from the falling-edge register, thr_low, stall_err, range_err, done after eight distinct winners |
+| network model | model/jerwin_model.sv | real-number model: mirror lag, trim DACs, softmax share with takeover charge, feedback, comparator lag and threshold, flag fall after wta_rst |
+| logic flow | flow/ | ORFS configuration, SDC and run script for jerwin_cal on sky130hd |
 
 The WTA core is drawn as four groups of two neighbouring cells. Each group
 interleaves its own M1 devices (a b b a) and mirror pairs (a1 a2 b1 b2 b2
@@ -159,16 +174,24 @@ doc/wta_core_layout.png from the built GDS.
 
 The benches are plain ngspice decks in benches/, each with a Tcl
 post-processor that reads its waveforms through the procedures in tcl/ and
-prints its figures. The resolution bench is a Tcl command bench that drives
-ngspice sessions for one mismatch sample. It finds each cell's offset by
-bisection on operating points, reads each DAC bit's current at its steering
-switch with the cell winning and refers it to the pin through the mirror
-gain of the same run, takes the reference sink errors from bench copies of
-the sink, and measures the ratio of the calibration level to the operating
-level and the delay of the flags after wta_rst. The calibration logic then
-runs in Icarus around a static model of the network to give the codes, and
-the bench measures the trimmed switch points and eight placements of a 4%
-lead.
+prints its figures. The function bench runs jerwin_cal in ngspice through
+d_cosim (Icarus) against the whole transistor circuit at every corner: a
+calibration with unequal live sensor currents until done, then the
+strongest input through every cell, a lead under the hysteresis right after
+cal falls, and a holder with hysteresis against a weaker challenger.
+
+The resolution bench is a Tcl command bench that drives ngspice sessions for
+one mismatch sample. It finds each cell's offset by bisection on operating
+points, reads each DAC bit's current at its steering switch with the cell
+winning and refers it to the pin through the mirror gain of the same run,
+takes the reference sink errors from bench copies of the sink, and measures
+the ratio of the calibration level to the operating level, the two-flag
+band and the delay of the flags after wta_rst. jerwin_cal then runs in
+Icarus around the real-number model of the network (model/) to give the
+codes, and the bench measures the trimmed switch points and eight
+placements of a 4% lead. The model bench fits the model's parameters from
+block benches at the same corner and compares its selection time with the
+transistors' (doc/datasheet.rst, Network model).
 
 The ripple bench reads the winner's current from a bench replica of the
 winner's output diode, driven from that diode's net through one sensing
@@ -176,6 +199,17 @@ source, because extraction renumbers the devices of the core. The core
 bench (signoff/wta_core.toml) simulates the extracted core alone with the
 bias generator and the comparators as its neighbours, and prints the
 wiring capacitance of v_c and of every v_i.
+
+The logic bench (tb/) is a self-checking SystemVerilog testbench of
+jerwin_cal around the model, with a reset test of jerwin_cal alone from
+power-up with unknown inputs. The flow bench (flow/) takes jerwin_cal
+through the stock OpenROAD flow on sky130hd and judges the routed block at
+the slow and fast corners with a 5% derate. Four planted faults, each a
+patch applied to a copy, must each fail its row: a DAC drawn with units of
+the wrong length (dac_lsb, a fitted parameter of the model), a bias master
+with two of its four units (hysteresis), flags sampled on the wrong clock
+edge (logic_bench) and a v_c strap cut short in the layout (LVS of the
+core).
 
 doc/design_review.rst holds the review of the plan and of the first
 circuit, with the test or run that covers each finding, and
