@@ -99,6 +99,13 @@ from the spans of the run folders (the flow runs on two cores).
 The three planted faults of signoff/jerwin.toml took 170 s and DRC, LVS,
 extraction and the layout fault about one CPU-minute.
 
+A second clean-clone run, of commit cf464c1 (documents, plots and two
+post-processors changed), gave every figure above unchanged and ended in
+SIGNOFF PASS on both configurations, in 32 minutes. Its run folders span
+about 219 CPU-minutes, the resolution runs 116.6 of them against 90.2 with
+the same bench, so the load of the machine moves the total by more than
+the margin to the budget of 200. That item stands in signoff/pending.
+
 ## Use
 
 Two commands do all the set-up and work on a machine with the tools below.
