@@ -173,3 +173,25 @@ gives ngspice (HSPICE compatibility among them) one sweep of 1000 points
 took 2.5 to 6 minutes, against 25 seconds without them. The band and the
 feedback now come from bisections on operating points in one session, and
 the whole bench takes about 2 CPU-minutes.
+
+Lowered threshold left on after a stall
+---------------------------------------
+
+jerwin_cal set thr_low after each flagless clock and cleared it only on a
+clock with a winner. After the fourth flagless clock raised stall_err, cal
+fell with thr_low still high, so normal operation ran with a threshold of a
+tenth of the tail and raised two flags for inputs a few percent apart. The
+logic bench's stall_threshold case failed on it. jerwin_cal now clears
+thr_low together with stall_err.
+
+Two-flag band counted twice in the static model
+-----------------------------------------------
+
+The static network model flagged every cell within the measured band of
+the strongest one. The resolution bench measures the band as the whole
+region in which both flags are high, so the static model's two-flag region
+was twice as wide as the network's. The real-number model takes the band as
+that whole region, and its share curve then also widens the region under
+the lowered threshold, as the network does. Two calibration test cases
+changed by one clock (near_band, level_double), each explained beside it in
+tests/test_cal.tcl.
