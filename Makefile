@@ -35,18 +35,21 @@ crossing-%: tools layout
 	signoff sim $(RECORDS) startup stability selection handover hysteresis --corner $* -j 1 \
 		--out build/crossings_$*
 
-# drawn core, and its picture for the docs
+# drawn blocks, and their pictures for the docs
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS := wta_core
 
-layout: tools
+layout: $(addprefix layout-,$(BLOCKS))
+
+layout-%: tools
 	@test -f "$(MAGICRC)" || { echo "no magic setup for sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
-	@mkdir -p build/layout && rm -f build/layout/wta_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wta_core.tcl < /dev/null > build/layout.log 2>&1 || \
-		{ tail -20 build/layout.log; exit 1; }
-	@test -s build/layout/wta_core.gds
+	@mkdir -p build/layout && rm -f build/layout/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout_$*.log 2>&1 || \
+		{ tail -20 build/layout_$*.log; exit 1; }
+	@test -s build/layout/$*.gds
 
 layout-plot: layout
-	klayout -zz -r layout/plot.py
+	@for block in $(BLOCKS); do klayout -zz -rd block=$$block -r layout/plot.py || exit 1; done
 
 # full calibration on transistors at typical, nominal and with the mismatch
 # samples 1 and 2 of the resolution bench, because signoff draws no fewer than two

@@ -1,12 +1,12 @@
-jerwin stability: ac from the winning input to v_c, the seven others 2% below
+jerwin stability: ac from the winning input to v_c, the seven others at others_pct of the winner
 .include spice/jerwin.spice
 .include benches/fixture.spice
 .include benches/codes.spice
 
 .param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=0
-.param input_na=20
+.param input_na=20 others_pct=98
 .param winner={input_na * 1n}
-.param other={0.98 * input_na * 1n}
+.param other={others_pct / 100 * input_na * 1n}
 
 vsup vdd_s 0 {vdd}
 

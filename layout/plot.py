@@ -1,8 +1,8 @@
 import os
 import klayout.lay as lay
 
-gds = "build/layout/wta_core.gds"
-png = "doc/wta_core_layout.png"
+gds = f"build/layout/{block}.gds"
+png = f"doc/{block}_layout.png"
 shown = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
 
 view = lay.LayoutView()

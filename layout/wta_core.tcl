@@ -10,10 +10,12 @@ drc off
 units internal
 file mkdir build/layout
 load wta_core
+source [file join [file dirname [info script]] primitives.tcl]
 
 # geometry
 set pitch 54.0
 set width 243.0
+set m1_length 4
 proc group_x {k} {expr {13.5 + 54.0 * $k}}
 proc sink_y {j} {expr {3.4 + (40 - $j) * 2.4}}
 array set y {
@@ -27,146 +29,7 @@ array set y {
     n3 155.7 mp 163.4 n4 170.4 mpu 177.4 n5 184.4 top 185.3
 }
 
-# primitives, in um
-proc g {v} {format %.3f [expr {round($v * 200.0) / 200.0}]}
-proc rect {layer x1 y1 x2 y2} {
-    box values {*}[lmap v [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
-        [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]] {expr {round($v * 200.0)}}]
-    paint $layer
-}
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-proc via1 {x y} {square m1 $x $y 0.16; square m2 $x $y 0.16; square via1 $x $y 0.13}
-proc via2 {x y} {square m2 $x $y 0.19; square m3 $x $y 0.19; square via2 $x $y 0.14}
-proc via3 {x y} {square m3 $x $y 0.19; square m4 $x $y 0.19; square via3 $x $y 0.16}
-proc stack {x y} {via2 $x $y; via3 $x $y; square m3 $x $y 0.25}
-proc m2v {x y1 y2} {
-    # a short drop is as wide as its pads, which leaves no notch between them
-    set half [expr {abs($y2 - $y1) < 0.9 ? 0.19 : 0.1}]
-    rect m2 [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-proc m4v {x y1 y2} {rect m4 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2}
-
-# tap strip with its metal1 rail
-proc tap {kind x1 y1 x2 y2 {inset 0.2}} {
-    set horizontal [expr {$x2 - $x1 > $y2 - $y1}]
-    rect [expr {$kind eq "p" ? "psd" : "nsd"}] $x1 $y1 $x2 $y2
-    if {$horizontal} {
-        set c [expr {($y1 + $y2) / 2.0}]
-        rect li [expr {$x1 + 0.1}] [expr {$c - 0.17}] [expr {$x2 - 0.1}] [expr {$c + 0.17}]
-        set cut [list [expr {$x1 + $inset}] [expr {$c - 0.085}] [expr {$x2 - $inset}] [expr {$c + 0.085}]]
-        rect m1 $x1 [expr {$c - 0.2}] $x2 [expr {$c + 0.2}]
-    } else {
-        set c [expr {($x1 + $x2) / 2.0}]
-        rect li [expr {$c - 0.17}] [expr {$y1 + 0.1}] [expr {$c + 0.17}] [expr {$y2 - 0.1}]
-        set cut [list [expr {$c - 0.085}] [expr {$y1 + $inset}] [expr {$c + 0.085}] [expr {$y2 - $inset}]]
-        rect m1 [expr {$c - 0.2}] $y1 [expr {$c + 0.2}] $y2
-    }
-    rect [expr {$kind eq "p" ? "psc" : "nsc"}] {*}$cut
-    rect mcon {*}$cut
-}
-proc hrail {kind yc x1 x2} {tap $kind $x1 [expr {$yc - 0.25}] $x2 [expr {$yc + 0.25}] 1.2}
-
-# devices, one generator cell for each size
-set mirror 0
-set origin 0.0
-proc lx {x} {
-    if {$::mirror} {return [expr {$::origin + $::pitch - $x}]}
-    return [expr {$::origin + $x}]
-}
-proc place {name type w l x yc {rotate 0}} {
-    set key "$type $w $l"
-    if {![info exists ::generated($key)]} {
-        set ::generated($key) [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
-            w $w l $l nf 1 guard 0]
-    }
-    set xc [lx $x]
-    set at [list child 0 0 parent [g $xc]um [g $yc]um]
-    if {$rotate} {getcell $::generated($key) 90 {*}$at} else {getcell $::generated($key) {*}$at}
-    set ::dev($name) [list $xc $yc $w $l $rotate]
-
-    # a short gate's contact alone is under the metal1 minimum area
-    if {$l < 0.3} {
-        foreach s {-1 1} {
-            rect m1 [expr {$xc - 0.16}] [expr {$yc + $s * ($w / 2.0 + 0.16)}] \
-                [expr {$xc + 0.16}] [expr {$yc + $s * ($w / 2.0 + 0.48)}]
-        }
-    }
-}
-proc cap {x yc} {
-    if {![info exists ::generated(mim)]} {
-        set ::generated(mim) [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.5 l 1.5]
-    }
-    getcell $::generated(mim) child 0 0 parent [g $x]um [g $yc]um
-}
-
-# Pins: L and R are the diffusion ends (bottom and top when rotated), T and B
-# the gate contacts (left and right when rotated). A pin gets a metal1 pad
-# pushed outward, clear of the gate contact, and a via1; it returns {x y}.
-proc pin {name side} {
-    lassign $::dev($name) xc yc w l rotate
-    if {$::mirror && $side in {L R}} {set side [expr {$side eq "L" ? "R" : "L"}]}
-    set s [expr {$side in {L T} ? -1 : 1}]
-    if {$side in {L R}} {
-        set near [expr {$l / 2.0 + 0.03}]; set far [expr {$l / 2.0 + 0.55}]; set at [expr {$l / 2.0 + 0.39}]
-        set along 1
-    } else {
-        set near [expr {$w / 2.0 + 0.16}]; set far [expr {$w / 2.0 + 0.48}]; set at [expr {$w / 2.0 + 0.32}]
-        set along 0
-        if {!$rotate} {set s [expr {-$s}]}
-    }
-    if {$along != $rotate} {
-        rect m1 [expr {$xc + $s * $near}] [expr {$yc - 0.16}] [expr {$xc + $s * $far}] [expr {$yc + 0.16}]
-        set p [list [expr {$xc + $s * $at}] $yc]
-    } else {
-        rect m1 [expr {$xc - 0.16}] [expr {$yc + $s * $near}] [expr {$xc + 0.16}] [expr {$yc + $s * $far}]
-        set p [list $xc [expr {$yc + $s * $at}]]
-    }
-    via1 {*}$p
-    return $p
-}
-
-# dummy with all its terminals on one metal1 ring
-proc ring {name} {
-    lassign $::dev($name) xc yc w l rotate
-    set a [expr {$l / 2.0}]; set b [expr {$w / 2.0}]
-    foreach sx {-1 1} {
-        foreach sy {-1 1} {
-            set x1 [expr {$sx * ($a - 0.1)}]; set x2 [expr {$sx * ($a + 0.26)}]
-            set y1 [expr {$sy * ($b - 0.1)}]; set y2 [expr {$sy * ($b + 0.39)}]
-            if {$rotate} {
-                rect m1 [expr {$xc + $y1}] [expr {$yc + $x1}] [expr {$xc + $y2}] [expr {$yc + $x2}]
-            } else {
-                rect m1 [expr {$xc + $x1}] [expr {$yc + $y1}] [expr {$xc + $x2}] [expr {$yc + $y2}]
-            }
-        }
-    }
-}
-
-# routing
-proc link {level args} {
-    set xs {}
-    foreach p $args {
-        lassign $p x yp
-        if {$yp != $level} {m2v $x $yp $level}
-        via2 $x $level
-        lappend xs $x
-    }
-    return $xs
-}
-proc track {level xs} {
-    rect m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.19}] [expr {$level - 0.19}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.19}] [expr {$level + 0.19}]
-}
-proc net {level points {columns {}}} {
-    set xs [link $level {*}$points]
-    foreach x $columns {via3 $x $level; lappend xs $x}
-    track $level $xs
-}
-proc m1strap {x1 y1 x2 y2} {rect m1 [lx $x1] $y1 [lx $x2] $y2}
-
-# Cell b is the mirror image of cell a, except m2, which sits under b's own
+# Cell b is the mirror image of cell a, except m2, which sits beside b's own
 # m1 drain so that v_i gets no longer.
 proc draw_cell {k side} {
     global y
@@ -221,7 +84,9 @@ proc draw_cell {k side} {
         place m2.$c nfet 1 1 29.36 $y(sw)
     }
     set p [pin m2.$c L]; m2v [lindex $p 0] [lindex $p 1] $y(vc); via1 [lindex $p 0] $y(vc)
-    set p [pin m2.$c T]; m2v [lindex $p 0] [lindex $p 1] $y(m1)
+    set p [pin m2.$c T]; m2v [lindex $p 0] [lindex $p 1] $y(m1); via1 [lindex $p 0] $y(m1)
+    set drain [expr {$side eq "a" ? 6.75 + $::m1_length / 2.0 + 0.39 : 33.75 - $::m1_length / 2.0 - 0.39}]
+    rect m1 [expr {[lindex $p 0] - 0.16}] [expr {$y(m1) - 0.16}] [expr {[lx $drain] + 0.16}] [expr {$y(m1) + 0.16}]
     set d2_sw [pin m2.$c R]
     set ::mirror [expr {$side eq "b"}]
 
@@ -294,12 +159,12 @@ proc draw_m1_rows {} {
     global y
     for {set i 0} {$i < 18} {incr i} {
         set x [expr {6.75 + 13.5 * $i}]
-        place m1d$i nfet 2 8 $x $y(m1d); ring m1d$i
+        place m1d$i nfet 2 $::m1_length $x $y(m1d); ring m1d$i
         rect m1 [expr {$x - 1}] [expr {$y(t2) - 0.2}] [expr {$x + 1}] [expr {$y(m1d) - 1.16}]
-        place m1u$i nfet 2 8 $x $y(m1u); ring m1u$i
+        place m1u$i nfet 2 $::m1_length $x $y(m1u); ring m1u$i
         rect m1 [expr {$x - 1}] [expr {$y(m1u) + 1.16}] [expr {$x + 1}] [expr {$y(t3) + 0.2}]
         if {$i == 0 || $i == 17} {
-            place m1e$i nfet 2 8 $x $y(m1); ring m1e$i
+            place m1e$i nfet 2 $::m1_length $x $y(m1); ring m1e$i
             rect m1 [expr {$x - 1}] [expr {$y(m1d) + 1.16}] [expr {$x + 1}] [expr {$y(m1) - 1.16}]
         }
     }
@@ -307,14 +172,14 @@ proc draw_m1_rows {} {
         foreach local {6.75 20.25 33.75 47.25} side {a b b a} drain {R R L L} n {1 2 3 4} {
             set c [expr {2 * $k + ($side eq "b")}]
             set source [expr {$drain eq "R" ? "L" : "R"}]
-            place m1.$c.$n nfet 2 8 [expr {[group_x $k] + $local}] $y(m1)
+            place m1.$c.$n nfet 2 $::m1_length [expr {[group_x $k] + $local}] $y(m1)
             lappend ::vi_m1($c) [pin m1.$c.$n $drain]
             set s [pin m1.$c.$n $source]
             set below [pin m1d[expr {4 * $k + $n}] $source]
             m2v [lindex $s 0] [lindex $below 1] [lindex $s 1]
         }
     }
-    rect m1 [expr {20.25 - 3.98}] [expr {$y(vc) - 0.115}] [expr {222.75 + 3.98}] [expr {$y(vc) + 0.115}]
+    rect m1 [expr {20.25 - $::m1_length / 2.0 + 0.02}] [expr {$y(vc) - 0.115}] [expr {222.75 + $::m1_length / 2.0 - 0.02}] [expr {$y(vc) + 0.115}]
 }
 
 # The mirror pairs run a1 a2 b1 b2 b2 b1 a2 a1 in each group, between the
@@ -467,11 +332,6 @@ foreach {name points} [list cal $cal_all caln $caln_all ncas $ncas_all pcas $pca
 track $y(vref) [list $left $right]
 
 # ports, in subcircuit order
-proc port_label {name layer x y} {
-    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    label $name c $layer
-    port make
-}
 port_label vdd m1 2.0 $y(n1)
 port_label vss m1 2.0 $y(t1)
 for {set c 0} {$c < 8} {incr c} {port_label in$c m4 {*}$in_at($c)}

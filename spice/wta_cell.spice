@@ -3,14 +3,17 @@
 .subckt wta_cell vdd vss v_i v_c cmp iwin v_fb fb_n
 
 * lazzaro pair
-xm1 v_i v_c vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 32 um2, sets most of the untrimmed offset
+* M1 is two 8 um2 fingers, as drawn. Its eight gates are most of C(v_c),
+* which the lone winner's loop damping needs small; the trim covers the
+* larger offset.
+xm1a v_i v_c vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1b v_i v_c vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2 d2 v_i v_c vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small gate, keeps v_i under 30 fF
 
 * loop damping
-* About 5 fF from v_i to v_c damps the winner's v_i and v_c loop, whose
-* two nodes differ about forty times in capacitance. Without it the loop
-* peaks 11 to 13 dB near 470 kHz. The top plate takes v_i, so the bottom
-* plate's substrate capacitance lands on v_c.
+* About 5 fF from v_i to v_c helps damp the winner's loop, with the 40 nA
+* tail and the small M1. The top plate takes v_i, so the bottom plate's
+* substrate capacitance lands on v_c.
 xcd v_i v_c sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 
 * output mirror

@@ -28,7 +28,8 @@ xmirror5 vdd vss in5 v_i5 v_pcas v_ncas v_ref cal cal_n input_mirror
 xmirror6 vdd vss in6 v_i6 v_pcas v_ncas v_ref cal cal_n input_mirror
 xmirror7 vdd vss in7 v_i7 v_pcas v_ncas v_ref cal cal_n input_mirror
 
-* tail, 10 nA, off while wta_rst is high
+* tail, 40 nA, off while wta_rst is high
+* Twice the largest input, so that the lone winner's loop is damped.
 xt1 v_c wta_rst_n n_tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xt2 n_tail v_tail vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -39,8 +40,8 @@ xi2p wta_rst_n wta_rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 xi2n wta_rst_n wta_rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * end dummies of the m1 and mirror rows
-xd1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xd2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xd1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xd4 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
