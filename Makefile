@@ -37,7 +37,7 @@ crossing-%: tools layout
 
 # drawn blocks, and their pictures for the docs
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-BLOCKS := wta_core
+BLOCKS := bias_gen wta_core trim_dac winner_comp
 
 layout: $(addprefix layout-,$(BLOCKS))
 

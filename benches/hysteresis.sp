@@ -20,10 +20,12 @@ vcal d_cal 0 0
 vrst d_wta_rst 0 0
 vthr d_thr_low 0 0
 
-* cell 2 holds against cell 5 ramped from 0.8 to 1.8 of the holder over
-* 500 us, then cell 5 holds at the holder level and cell 2 ramps
-iin2 in2 0 pwl(0 {holder} 560u {holder} 561u {0.8 * holder} 600u {0.8 * holder} 1100u {1.8 * holder} 1110u {1.8 * holder})
-iin5 in5 0 pwl(0 {0.8 * holder} 40u {0.8 * holder} 540u {1.8 * holder} 560u {1.8 * holder} 561u {holder})
+* cell 2 holds against cell 5 ramped from 0.8 to 1.8 of the holder, then
+* cell 5 holds at the holder level and cell 2 ramps. From 1.15 to 1.45 the
+* ramp slows to 0.068% of the holder a microsecond, so that the selection
+* delay adds about half a percent to the yield.
+iin2 in2 0 pwl(0 {holder} 560u {holder} 561u {0.8 * holder} 600u {0.8 * holder} 640u {1.15 * holder} 1080u {1.45 * holder} 1100u {1.8 * holder} 1110u {1.8 * holder})
+iin5 in5 0 pwl(0 {0.8 * holder} 40u {0.8 * holder} 80u {1.15 * holder} 520u {1.45 * holder} 540u {1.8 * holder} 560u {1.8 * holder} 561u {holder})
 
 * the other six at half the holder, so only the pair competes
 iin0 in0 0 {0.5 * holder}

@@ -119,7 +119,8 @@ proc core_deck {} {
             lappend text "vcode${cell}_$bit code${cell}_$bit 0 0"
             lappend bits code${cell}_$bit
         }
-        lappend text "xdac$cell vdd 0 v_i$cell v_dac [join $bits { }] trim_dac" \
+        lappend text "xdac$cell vdd 0 v_idac$cell v_dac [join $bits { }] trim_dac" \
+            "vdac$cell v_i$cell v_idac$cell 0" \
             "vcmp$cell cmp$cell 0 [expr {$vdd / 2.0}]" \
             "vfb$cell fb_n$cell 0 $vdd" \
             "iin$cell in$cell 0 dc [lindex [selection_current $cell 1] 1] [pwl [selection_current $cell 1]]" \
@@ -233,13 +234,14 @@ set lines [session::run "op\nprint i(vcmp1) i(vwin) $gate_net"]
 set full [expr {abs([session::value $lines i(vcmp1)])}]
 set tail [session::value $lines i(vwin)]
 set gate [session::value $lines $gate_net]
-set switches [lmap bit {0 1 2 3} {format "@m.xdac1.xa%d.msky130_fd_pr__nfet_01v8\[id\]" $bit}]
-# 50 nA keeps cell 1 the winner at code 15 even with a dac twice too strong
-set lines [session::run "[join [lmap bit {0 1 2 3} {format "alter vcode1_%d dc = %s" $bit $vdd}] \n]\nalter iin1 dc = 50n\nop\nprint i(vcmp1) [join $switches { }]"]
+# 50 nA keeps cell 1 the winner at code 15 even with a dac twice too strong.
+# The dac current is read at a 0 V probe on its v_i, because a drawn dac
+# renumbers its devices.
+set lines [session::run "[join [lmap bit {0 1 2 3} {format "alter vcode1_%d dc = %s" $bit $vdd}] \n]\nalter iin1 dc = 50n\nop\nprint i(vcmp1) i(vdac1)"]
 if {abs([session::value $lines i(vcmp1)]) < 0.5 * $full} {
     error "cell 1 does not win at code 15 with 50 nA"
 }
-set dac [tcl::mathop::+ {*}[lmap name $switches {session::value $lines $name}]]
+set dac [session::value $lines i(vdac1)]
 session::run "[join [lmap bit {0 1 2 3} {format "alter vcode1_%d dc = 0" $bit}] \n]\nalter iin1 dc = $holder"
 set lsb_pct [expr {$dac / 15.0 / $nominal * 100}]
 

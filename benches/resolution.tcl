@@ -10,13 +10,16 @@ set vdd $env(SIGNOFF_VDD)
 set level [expr {$vdd / 2.0}]
 set nominal 20e-9
 
-# switch points by bisection to 20 pA (0.1%), over -35% to +35% at code 0
-# and over a window around the expected point otherwise
-set span 0.35
+# switch points to 20 pA (0.1%), each found between a flagged and an
+# unflagged operating point by a secant search on the comparator input
 set tolerance 20e-12
+set logit_slope 1e10
+set secant_reach 1.5e-9
+set secant_points 16
+set thermal [expr {1.380649e-23 * ($env(SIGNOFF_TEMP) + 273.15) / 1.602176634e-19}]
+set slope 0.7
+set threshold_logit [expr {log(1.0 / 2.0)}]
 set lsb_nominal 0.41e-9
-set window_half 0.25e-9
-set band_half 0.5e-9
 
 # dac weights: full scale read with the cell winning by at least this much,
 # and the code 0 level that matches it found between two points this far apart
@@ -47,6 +50,27 @@ proc spice_body {file} {
     return [join $lines \n]
 }
 
+# The top with a 0 V probe on the v_i pin of each trim dac. A drawn dac
+# renumbers its devices, so its current is read at its pin and not at its
+# switches.
+proc probed_top {} {
+    global root
+    set text [spice_body [file join $root spice jerwin.spice]]
+    set probes {}
+    for {set cell 0} {$cell < 8} {incr cell} {
+        set instance "xdac$cell vdd vss v_i$cell "
+        if {[string first $instance $text] < 0} {
+            error "jerwin.spice has no trim dac instance xdac$cell on v_i$cell"
+        }
+        set text [string map [list $instance "xdac$cell vdd vss v_idac$cell "] $text]
+        lappend probes "vdac$cell v_i$cell v_idac$cell 0"
+    }
+    if {[string first ".ends jerwin" $text] < 0} {
+        error "jerwin.spice has no .ends jerwin"
+    }
+    return [string map [list ".ends jerwin" "[join $probes \n]\n.ends jerwin"] $text]
+}
+
 proc pwl_source {cell} {
     global nominal lead placement
     set value [expr {$nominal * (1 + $lead)}]
@@ -71,7 +95,7 @@ proc netlist {copies} {
     lappend text "jerwin resolution" \
         ".include $env(SIGNOFF_HEADER)" \
         ".include $env(SIGNOFF_NETLIST)" \
-        [spice_body [file join $root spice jerwin.spice]] \
+        [probed_top] \
         [spice_body [file join $root benches fixture.spice]] \
         [spice_body [file join $root benches codes.spice]]
     lappend text ".param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=0"
@@ -173,47 +197,96 @@ proc set_inputs {value} {
     spice_do [join [lmap cell {0 1 2 3 4 5 6 7} {format "alter iin%d dc = %.12g" $cell $value}] \n]
 }
 
-# current through a steering switch of a trim dac, into the dac
-proc switch_current {cell bit} {
-    return "@m.xdut.xdac$cell.xa$bit.msky130_fd_pr__nfet_01v8\[id\]"
+# current from v_i into a trim dac
+proc dac_current {cell} {
+    return "i(v.xdut.vdac$cell)"
 }
 
-# probe for measure::bisect: is the flag of cell high with the swept input at x
-proc flag_at {cell swept falling x} {
-    global level
-    set lines [spice_do "alter iin$swept dc = $x\nop\nprint v(flag$cell)"]
+# One operating point with the swept input at x: whether the flag of cell
+# is past its switch, and the logit of the cell's share of the tail, from
+# the v_i of every cell through their m2 in weak inversion. The logit runs
+# nearly straight through the switch, where the flag steps, and crosses the
+# threshold's logit there.
+proc switch_probe {cell swept direction x} {
+    global level probes slope thermal threshold_logit
+    incr probes
+    set names [lmap other {0 1 2 3 4 5 6 7} {format v(xdut.v_i%d) $other}]
+    set lines [spice_do [format "alter iin%d dc = %.12g\nop\nprint v(flag%d) %s" $swept $x $cell [join $names { }]]]
     set high [expr {[spice_value $lines v(flag$cell)] > $level}]
-    expr {$falling ? !$high : $high}
-}
-
-# operating point with cell winning at a pin current, and the named values
-proc winning_point {cell current names} {
-    global level
-    set lines [spice_do "alter iin$cell dc = $current\nop\nprint v(flag$cell) [join $names { }]"]
-    if {[spice_value $lines v(flag$cell)] <= $level} {
-        return {}
+    set drives [lmap name $names {expr {$slope * [spice_value $lines $name] / $thermal}}]
+    set own [lindex $drives $cell]
+    set top [tcl::mathfunc::max {*}[lreplace $drives $cell $cell]]
+    set rest 0.0
+    foreach other [lreplace $drives $cell $cell] {
+        set rest [expr {$rest + exp($other - $top)}]
     }
-    return [lmap name $names {spice_value $lines $name}]
+    set logit [expr {$own - $top - log($rest) - $threshold_logit}]
+    if {$direction eq "rise"} {
+        return [list $high $logit]
+    }
+    return [list [expr {!$high}] [expr {-$logit}]]
 }
 
-# switch point of cell in amperes, the input swept from low to high
-proc switch_point {cell low high} {
-    global tolerance nominal
-    set point [measure::bisect $low $high $tolerance [list flag_at $cell $cell 0]]
-    spice_do "alter iin$cell dc = $nominal"
-    return $point
+# Switch point of cell as in$swept moves, from x0 and x1: secant steps on
+# the share's logit, each held inside the bracket of flagged and unflagged
+# points and clear of its ends by half the tolerance, so that a good
+# estimate closes the bracket from both sides. Where the comparator's own
+# offset puts the flag's switch past the logit root, the steps past the
+# root double until the bracket has both ends.
+proc switch_point {cell swept direction x0 {x1 ""}} {
+    global tolerance secant_reach secant_points nominal logit_slope
+    set low -Inf
+    set high Inf
+    set push [expr {$tolerance / 2.0}]
+    set points {}
+    set x $x0
+    for {set count 1} {$count <= $secant_points} {incr count} {
+        lassign [switch_probe $cell $swept $direction $x] past value
+        if {$past} {
+            set high [expr {min($high, $x)}]
+        } else {
+            set low [expr {max($low, $x)}]
+        }
+        lappend points [list $x $value]
+        if {$high - $low <= $tolerance} {
+            lassign [lindex $points end-1] xa va
+            if {$x != $xa && ($value - $va) / ($x - $xa) > 0} {
+                set logit_slope [expr {($value - $va) / ($x - $xa)}]
+            }
+            spice_do "alter iin$swept dc = $nominal"
+            return [expr {($low + $high) / 2.0}]
+        }
+        if {$count == 1} {
+            set x [expr {$x1 ne "" ? $x1 : $x - min(max($value / $logit_slope, -$secant_reach), $secant_reach)}]
+            continue
+        }
+        lassign [lindex $points end-1] xa va
+        lassign [lindex $points end] xb vb
+        if {$va != $vb} {
+            set next [expr {$xb - $vb * ($xb - $xa) / ($vb - $va)}]
+        } else {
+            set next [expr {$past ? $xb - $secant_reach : $xb + $secant_reach}]
+        }
+        set next [expr {min(max($next, $xb - $secant_reach), $xb + $secant_reach)}]
+        if {$low > -Inf && $high < Inf} {
+            set margin [expr {min($tolerance / 2.0, ($high - $low) / 4.0)}]
+            set next [expr {min(max($next, $low + $margin), $high - $margin)}]
+        } elseif {$high == Inf && $next < $low + $push} {
+            # the logit root lies short of the flag's switch: step past it
+            set next [expr {$low + $push}]
+            set push [expr {2.0 * $push}]
+        } elseif {$low == -Inf && $next > $high - $push} {
+            set next [expr {$high - $push}]
+            set push [expr {2.0 * $push}]
+        }
+        set x $next
+    }
+    error "cell $cell: no switch point within $secant_points operating points with in$swept from [format %.6g $x0] A"
 }
 
 proc percent {current} {
     global nominal
     expr {($current / $nominal - 1) * 100}
-}
-
-# window around an expected switch point, in amperes
-proc window {percent half} {
-    global nominal
-    set center [expr {$nominal * (1 + $percent / 100.0)}]
-    return [list [expr {$center - $half}] [expr {$center + $half}]]
 }
 
 # inner net of the core, in the extracted core's flat names (x1/n as x1_n)
@@ -255,7 +328,7 @@ session_close
 # Only the probed nodes are kept, which saves a quarter of the time of an op.
 session_open session 0
 set flags [lmap cell {0 1 2 3 4 5 6 7} {format v(flag%d) $cell}]
-spice_do "save [join $flags { }] [join $gates { }] [core_net v_c] v(wta_rst)"
+spice_do "save [join $flags { }] [join $gates { }] [core_net v_c] v(wta_rst) [join [lmap cell {0 1 2 3 4 5 6 7} {format {v(xdut.v_i%d) %s} $cell [dac_current $cell]}] { }]"
 
 # calibration level: the diode current on the reference sink, from the
 # diode's gate voltage, against the normal-mode diode current
@@ -312,52 +385,65 @@ if {$fall_delay eq ""} {
     error "no flag is high before wta_rst rises"
 }
 
-# step 1: offsets at code 0 over the whole span
+# step 1: offsets at code 0
 set raw {}
 set starts {}
 for {set cell 0} {$cell < 8} {incr cell} {
-    set point [switch_point $cell [expr {$nominal * (1 - $span)}] [expr {$nominal * (1 + $span)}]]
+    set point [switch_point $cell $cell rise $nominal]
     lappend starts $point
     lappend raw [percent $point]
 }
 
-# step 1, continued: dac weights. The switch currents are read at full
-# scale with the cell winning, and referred to the pin by the mirror's gain:
-# at code 0 the pin current that gives the same v_c, so the same net current
-# into v_i, lies one full-scale shift lower.
+# step 1, continued: dac weights. The dac current is read at its probe
+# with the cell winning at codes 15, 14, 13 and 11, and referred to the pin
+# by the mirror's gain: at code 0 the pin current that gives the same v_c,
+# so the same net current into v_i, lies one full-scale shift lower.
 set weights {}
 set gains {}
 for {set cell 0} {$cell < 8} {incr cell} {
     set start [lindex $starts $cell]
-    set names [concat [core_net v_c] [lmap bit {0 1 2 3} {switch_current $cell $bit}]]
-    set_code $cell 15
     set full_pin [expr {$start + 15 * $lsb_nominal + $full_scale_margin}]
-    set values [winning_point $cell $full_pin $names]
-    if {$values eq ""} {
-        error "cell $cell does not win at full scale with [format %.4g $full_pin] A"
+    spice_do "alter iin$cell dc = $full_pin"
+    set currents {}
+    foreach code {15 14 13 11} {
+        set_code $cell $code
+        set lines [spice_do "op\nprint v(flag$cell) [core_net v_c] [dac_current $cell]"]
+        if {[spice_value $lines v(flag$cell)] <= $level} {
+            error "cell $cell does not win at code $code with [format %.4g $full_pin] A"
+        }
+        if {$code == 15} {
+            set common [spice_value $lines [core_net v_c]]
+        }
+        lappend currents [spice_value $lines [dac_current $cell]]
     }
-    set dac_currents [lrange $values 1 end]
-    set full [tcl::mathop::+ {*}$dac_currents]
-    if {$full <= 0} {
-        error "cell $cell: dac currents {$dac_currents} at full scale"
+    lassign $currents full
+    set dac_currents [lmap other [lrange $currents 1 end] {expr {$full - $other}}]
+    lappend dac_currents [expr {$full - [tcl::mathop::+ {*}$dac_currents]}]
+    if {$full <= 0 || [tcl::mathfunc::min {*}$dac_currents] <= 0} {
+        error "cell $cell: dac bits {$dac_currents} of a full scale of $full A"
     }
 
     set_code $cell 0
     set level_pins [list [expr {$full_pin - $full - $gain_step / 2}] [expr {$full_pin - $full + $gain_step / 2}]]
-    set levels {}
-    foreach pin $level_pins {
-        set value [winning_point $cell $pin [core_net v_c]]
-        if {$value eq ""} {
+    set file [file join $dir levels.txt]
+    file delete $file
+    spice_do [format "dc iin%d %.12g %.12g %.12g\nwrdata %s v(flag%d) %s\nalter iin%d dc = %.12g" \
+        $cell {*}$level_pins $gain_step $file $cell [core_net v_c] $cell $nominal]
+    set wave [wave::read $file]
+    set levels [wave::column $wave [core_net v_c]]
+    if {[llength $levels] != 2} {
+        error "cell $cell: the code 0 sweep gave [llength $levels] points, not 2"
+    }
+    foreach flag [wave::column $wave v(flag$cell)] pin $level_pins {
+        if {$flag <= $level} {
             error "cell $cell does not win at code 0 with [format %.4g $pin] A"
         }
-        lappend levels $value
     }
-    spice_do "alter iin$cell dc = $nominal"
     lassign $levels first second
     if {$second <= $first} {
         error "cell $cell: v_c does not rise with the input ($first, $second V)"
     }
-    set matched [expr {[lindex $level_pins 0] + ([lindex $values 0] - $first) / ($second - $first) * $gain_step}]
+    set matched [expr {[lindex $level_pins 0] + ($common - $first) / ($second - $first) * $gain_step}]
     set gain [expr {$full / ($full_pin - $matched)}]
     lappend gains $gain
     lappend weights [lmap current $dac_currents {expr {$current / $gain / $nominal * 100}}]
@@ -377,9 +463,8 @@ for {set cell 0} {$cell < 8} {incr cell} {
         set contender $cell
     }
 }
-lassign [window [lindex $raw $contender] $band_half] low high
-set fall [measure::bisect $low $high $tolerance [list flag_at $winner $contender 1]]
-spice_do "alter iin$contender dc = $nominal"
+set guess [lindex $starts $contender]
+set fall [switch_point $winner $contender fall $guess]
 set band [expr {max(0.0, [percent $fall] - [lindex $raw $contender])}]
 
 # step 3: the calibration model. This sample's offsets, weights, sinks,
@@ -407,13 +492,14 @@ set trimmed {}
 for {set cell 0} {$cell < 8} {incr cell} {
     set others [lreplace $strengths $cell $cell]
     set expected [expr {[tcl::mathfunc::max {*}$others] - [lindex $strengths $cell]}]
-    lappend trimmed [percent [switch_point $cell {*}[window $expected $window_half]]]
+    set guess [expr {$nominal * (1 + $expected / 100.0)}]
+    lappend trimmed [percent [switch_point $cell $cell rise $guess]]
 }
 
 # step 4, continued: a 4% lead on each cell in turn
-# The flags are sampled 2 us before the end of each 100 us window, well
-# after the decision, so a 1 us step limit is ample for them.
-spice_do "tran 1u [expr {8 * $placement}]\nwrdata [file join $dir place.txt] [join $flags { }]"
+# The flags are sampled 2 us before the end of each 100 us window, at least
+# 70 us after the decision, so a 4 us step limit is ample for them.
+spice_do "tran 1u [expr {8 * $placement}] 0 4u\nwrdata [file join $dir place.txt] [join $flags { }]"
 session_close
 
 set wave [wave::read [file join $dir place.txt]]
@@ -452,6 +538,7 @@ for {set cell 0} {$cell < 8} {incr cell} {
         [lindex $gains $cell] [lindex $sinks $cell] [lindex $cal_levels $cell] [lindex $codes $cell] [lindex $trimmed $cell]]
 }
 puts [format "worst code step error %.3f lsb" $worst_step]
+puts "operating points of the switch searches: $probes"
 puts [format "two-flag band %.2f %%, calibration done %d, range error %d, stall error %d" \
     $band [dict get $result done] [dict get $result range_err] [dict get $result stall_err]]
 

@@ -5,8 +5,9 @@ jerwin ripple: square supply ripple with the challengers 2% below the winner
 
 .param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=0
 
-* settle to 10 us, reference to 30 us, then ripple for 20 periods or 20 us
-.param ripple_start=30u
+* from the operating point: reference from 1 us to 5 us, then ripple for
+* 20 periods or 20 us
+.param ripple_start=5u
 .param ripple_time={max(20u, 20 / ripple_hz)}
 .csparam tstop={ripple_start + ripple_time + 1u}
 .csparam tmax={1 / (25 * ripple_hz)}

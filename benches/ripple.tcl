@@ -8,8 +8,8 @@ set flags [wave::flags $wave]
 set winner [wave::column $wave i(vreplica)]
 
 # timing of the deck
-set reference_start 10e-6
-set ripple_start 30e-6
+set reference_start 1e-6
+set ripple_start 5e-6
 set frequency [measure::number ripple_hz $env(SIGNOFF_RIPPLE_HZ)]
 if {$frequency <= 0} {
     error "ripple frequency $frequency is not positive"

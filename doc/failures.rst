@@ -1,8 +1,8 @@
 Design failures
 ===============
 
-Each entry gives what was seen, the cause and the fix. All were met at the
-typical corner on the schematic.
+Each entry gives what was seen, the cause and the fix. Unless an entry says
+otherwise, it was met at the typical corner on the schematic.
 
 Reference line at 0 V
 ---------------------
@@ -195,3 +195,86 @@ that whole region, and its share curve then also widens the region under
 the lowered threshold, as the network does. Two calibration test cases
 changed by one clock (near_band, level_double), each explained beside it in
 tests/test_cal.tcl.
+
+Lone winner's loop underdamped
+------------------------------
+
+With the seven other inputs dark, the extracted circuit peaked 7.1 dB at a
+20 nA winner and 8.5 dB at 40 nA (stability bench, tt), although it showed
+0 dB with the others 2% below, where the close losers share the tail and
+damp the loop. A 40 nA tail alone left 4.1 and 6.3 dB, and M1 at half its
+area with the 10 nA tail 0.6 and 2.3 dB on the schematic at tt. The dark
+losers' M1 gates are most of C(v_c), and the damping follows
+sqrt(I_b C(v_i) / (I_in C(v_c))). The tail is now 40 nA, twice the largest
+input, and M1 is two 2 um by 4 um fingers (16 um2 in place of 32 um2).
+The schematic then peaked 0 dB at 20 and 40 nA at tt, ss_cold and ff_hot,
+and the selection time at ss_cold fell from 11.0 to 7.0 us. The threshold
+units, the iwin copy and the cascode line follow the tail through the bias
+generator, so the comparator thresholds stay a third and a tenth of the
+tail. The smaller M1 widens the untrimmed offsets (worst lead 11.2% in two
+samples a corner against 10.5% in thirty), well inside the trim range.
+
+Model asleep while a challenger charges
+---------------------------------------
+
+With the parameters of the 40 nA tail, the model bench's model never
+handed the flag over in the selection stimulus. The model advances only
+while its shares, lags or flags still move, and a challenger's takeover
+charge does not count as movement. With the faster share and comparator
+time constants every lag settled before the charge reached takeover_fc,
+and the model stopped. A challenger that is still charging now keeps the
+model awake. The old parameters give the same flags as before.
+
+Bit currents read at the DAC's supply pin
+-----------------------------------------
+
+A drawn DAC renumbers its devices, so the resolution bench can no longer
+read the bit currents at the steering switches. Reading each bit at the
+vdd pin of all eight DACs at once, with that bit steered to vdd, gave bit
+weights of 3.95, 4.97, 7.77 and 13.17% in place of about 2, 4, 8 and 16%.
+Each bit inverter's off pfet (0.84 um by 0.15 um) leaks about 0.34 nA from
+vdd at tt, almost an LSB, and the leakage of the four inverters varies with
+the code. The bench now reads the DAC current at a 0 V probe on its v_i
+pin, with the cell winning at codes 15, 14, 13 and 11.
+
+Dc sweeps in the resolution bench
+---------------------------------
+
+Replacing the bisections of the resolution bench by dc sweeps (0.2 nA steps
+over the span, then 10 pA steps over the step that holds the switch) made
+a run slower: it had not finished after ten minutes, where the bisections
+took four. At tt a cold operating point took 0.7 s, a sweep of 71 coarse
+points 6.3 s and one of 21 fine points across the switch 5.5 s, and a
+sweep of the code sources several seconds a point. The searches are now
+secant steps on operating points.
+
+Simulator ringing in the block benches
+--------------------------------------
+
+The DAC and bias generator benches first read up to 7% of false current.
+The trapezoidal rule rang on the load and switch currents after each code
+or ripple edge, on nodes with almost no capacitance. Both decks use the
+gear method. The bias bench also averages each half period from 3 ns after
+its edge, since the first steps after an edge lose part of its charge.
+
+DAC line after a code step
+--------------------------
+
+Each code step of the drawn DAC disturbs v_dac, which recovers with a time
+constant of about 35 us at ff_hot, so bit currents read 20 us after the
+step were about 1% low. The DAC bench holds every code for 200 us and
+reads the last 20 us.
+
+Layout rule failures of the drawn blocks
+----------------------------------------
+
+The first layouts of the DAC, comparator and bias generator failed Magic's
+latch-up rules (LU.2, LU.3: devices too far from a substrate or well tie)
+and the MIM rules (capm.2b, capm.8, capm.11: a metal3 track within 1.34 um
+of a capacitor, a via2 under a bottom plate). Tie strips and rails were
+added, the comparator's capacitor moved 0.5 um from its track, and the
+bias generator's bottom-plate via moved onto a tab. In the bias generator
+the reference stack's ties reached vss only through the substrate, which
+LVS reads as an open, and its gate spine first ended at the wrong end of
+the stack. Both are now joined in metal.
+

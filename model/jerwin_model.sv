@@ -110,7 +110,7 @@ module jerwin_model (
     // A challenger takes part once its v_i has charged up to the holder's
     // level, on its lead over the holder: takeover_fc is that charge at the
     // lead where the takeover starts, three widths below the holder.
-    task automatic share_targets(real step_us);
+    task automatic share_targets(real step_us, output bit charging);
         real drive [8];
         real strongest = 0.0;
         real width;
@@ -123,6 +123,7 @@ module jerwin_model (
             if (drive[k] > strongest)
                 strongest = drive[k];
         end
+        charging = 1'b0;
         if (strongest <= 0.0) begin
             for (int k = 0; k < 8; k++)
                 target[k] = 0.0;
@@ -130,6 +131,7 @@ module jerwin_model (
         end
         width = width_na(strongest);
 
+        charging = 1'b0;
         held = holder();
         for (int k = 0; k < 8; k++) begin
             if (held < 0 || k == held) begin
@@ -137,6 +139,7 @@ module jerwin_model (
             end else if (charge[k] < takeover_fc) begin
                 lead = drive[k] - drive[held] + 3.0 * width;
                 charge[k] = lead > 0.0 ? charge[k] + lead * step_us : 0.0;
+                charging |= lead > 0.0;
             end else if (drive[k] < drive[held] - 3.0 * width && share[k] < thr_low_share) begin
                 charge[k] = 0.0;
             end
@@ -166,6 +169,7 @@ module jerwin_model (
     task automatic advance(real step_us);
         real        previous;
         real        change = 0.0;
+        bit         charging = 1'b0;
         logic [7:0] next_flag;
 
         for (int k = 0; k < 8; k++) begin
@@ -176,7 +180,10 @@ module jerwin_model (
 
         // tail off: the shares hold until the flags fall
         if (wta_rst !== 1'b1) begin
-            share_targets(step_us);
+            // a challenger that charges its v_i keeps the network awake
+            share_targets(step_us, charging);
+            if (charging)
+                change = 1.0;
             for (int k = 0; k < 8; k++) begin
                 previous = share[k];
                 share[k] = lag(share[k], target[k], step_us, target[k] > share[k] ? tau_share_us : tau_fall_us);

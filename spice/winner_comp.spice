@@ -2,8 +2,9 @@
 
 .subckt winner_comp vdd vss cmp v_thr thr_low hyst_en flag fb_n
 
-* threshold sink against the 3x copy, 1 nA units
-* 10 nA sets the flag at a third of the tail. thr_low leaves 3 nA, a tenth.
+* threshold sink against the 3x copy, 4 nA units from the bias generator
+* 40 nA sets the flag at a third of the 40 nA tail. thr_low leaves 12 nA, a
+* tenth.
 xn1_0 cmp v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn1_1 cmp v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn1_2 cmp v_thr vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -39,9 +40,5 @@ xg1p fb_n flag vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xg2p fb_n hyst_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xg1n fb_n flag n_nand vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xg2n n_nand hyst_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire estimates
-xcw_cmp cmp vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
-xcw_flag flag vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
 
 .ends winner_comp
