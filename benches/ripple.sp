@@ -10,7 +10,7 @@ jerwin ripple: square supply ripple with the challengers 2% below the winner
 .param ripple_start=5u
 .param ripple_time={max(20u, 20 / ripple_hz)}
 .csparam tstop={ripple_start + ripple_time + 1u}
-.csparam tmax={1 / (25 * ripple_hz)}
+.csparam tmax={1 / (10 * ripple_hz)}
 
 * supply: vdd, then a square wave about vdd whose mean stays vdd, so that
 * the start of the ripple is no step of the mean supply

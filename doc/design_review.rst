@@ -5,7 +5,10 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan, and a second reading of the plan added three
 cases. Rows 12 to 18 come from the review of the first whole circuit, row
 19 from a failure met while closing them, and rows 20 to 22 from the model
-bench, the logic bench and the power-up record. Each row gives the failing
+bench, the logic bench and the power-up record. Rows 23 to 28 come from the
+review of the plan for the complete macro, the noise estimate and lateral
+excitation, and from a run of the signed-off circuit with the other inputs
+dark, and row 29 from the model bench after the tail was raised. Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that
 covers it.
 
@@ -237,3 +240,76 @@ covers it.
        2 ms after the supply reaches 90%.
      - make dac-startup: the full-scale DAC current settles within 1% in
        1.45 to 1.61 ms at tt and the slow and fast crossings.
+   * - 23
+     - A diffusor between neighbouring v_i nodes is off when both contenders
+       sit near 1.05 V at a decision, while the holder leaks into its dark
+       neighbours. At the strongest setting a distant cell takes over with
+       almost no lead, and an end cell beats a stronger interior cell.
+     - serious
+     - Diffusion on the input side, between the nodes under each mirror's
+       output cascode, with v_h from a replica of the cascode and a ghost
+       node beyond each end. Not built yet.
+     - signoff/pending, item lateral_excitation: the region, spreading,
+       handover and stability rows of the mode at every corner.
+   * - 24
+     - With the mode on, the stability case with the others 2% below leaves
+       the new loop path through the neighbours idle; with the neighbours at
+       10 nA a model of the first cut overshot 93% or oscillated.
+     - serious
+     - The input-side network adds no path from v_c back to v_i. Not built
+       yet.
+     - signoff/pending, item lateral_excitation: the stability bench at
+       setting 11 with the others at 10 nA and dark.
+   * - 25
+     - Noise referred to the input device by device and integrated to ten
+       times the loop bandwidth reads several times too high, because the
+       share and comparator lags never pass that band to the decision.
+     - serious
+     - The output noise at the winner's comparator input is integrated over
+       10 Hz to 1 GHz and referred to the input with the gain at 10 Hz, all
+       devices of both contenders and the rest counted.
+     - noise bench (benches/noise.sp, project row noise, at most 0.5% of
+       20 nA) at every corner, with its largest contributors and the totals
+       by device type printed.
+   * - 26
+     - The clean-clone CI of the signed-off circuit took 331 CPU-minutes on
+       one machine, past the 120-minute limit of CI on two cores, and the
+       drawn blocks, the macro and the mode add benches.
+     - serious
+     - The resolution searches are secant steps on the logit of the cell's
+       share, the DAC bits are read at a probe on v_i, the placement
+       transient takes a 4 us step limit, and the ripple bench starts from
+       its operating point with a 5 us reference. No row, sample or corner
+       was dropped.
+     - .ci/run prints its CPU-minutes; side-by-side runs of the resolution
+       and ripple benches against the signed-off commit (README, CI time).
+   * - 27
+     - No leaf extraction holds the wire between each DAC and its v_i, so
+       the selection row never sees it; with 12.8 fF of core wiring and up
+       to 10 fF more the selection time at ss_cold would reach 19 to 21 us.
+     - moderate
+     - The DAC's switches sit at its v_i end (1.55 fF of DAC wiring on v_i,
+       extracted), and the selection time fell to 10.6 us at ss_cold with
+       the 40 nA tail. The macro's selection row will see the whole wire.
+     - dac bench (c_v_i_ff printed); signoff/pending, item jerwin_macro:
+       macro_selection and the macro's C(v_i) at every corner.
+   * - 28
+     - With the seven other inputs dark, the extracted circuit peaked 3.9
+       to 8.9 dB and a 2% input step overshot 12 to 27% on v_c, at every
+       corner, because no close loser shares the tail and loads v_c.
+     - serious
+     - A 40 nA tail, twice the largest input, with the threshold units, the
+       iwin copy and the cascode line following it, and M1 at half its area
+       (two 2 um by 4 um fingers), which removes most of C(v_c).
+     - stability bench (row stability) at 20 and 40 nA with the others at
+       98% and dark, at every corner: 0 dB on the extracted blocks;
+       selection, ripple, hysteresis and resolution rows rerun.
+   * - 29
+     - With the faster time constants of the 40 nA tail the model never
+       handed the flag over, because it stopped advancing while a
+       challenger's takeover charge still grew.
+     - moderate
+     - A charging challenger keeps the model awake.
+     - model bench (row model_agreement) at typical, and the resolution
+       bench, which runs jerwin_cal around the model at every corner.
+

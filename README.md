@@ -5,7 +5,9 @@ eight-input current-mode hysteretic winner-take-all network: it raises the
 flag of the strongest of eight pixel-region currents of about 20 nA, and a
 per-cell trim DAC, set by a start-up calibration, cancels the mismatch that
 would otherwise limit the resolution. It runs from the 1.8 V rail of the
-readout logic.
+readout logic. The WTA core, the trim DAC, the winner comparator and the
+bias generator are each drawn in Magic and signed off alone; the macro that
+assembles them is not drawn yet.
 
 ```
           vdd ─────────────┬───────────────────────────────┬──────────────┐
@@ -19,7 +21,7 @@ readout logic.
  cal ───────────►│ common gate,  │  v_i  │ (Lazzaro │       │ + inverter  │◄─ thr_low
                  │ changeover,   │   ▲   │ M1, M2)  │◄──────┤  fb_n       │◄─ hyst_en
                  │ ref sink      │   │   └────┬─────┘  I_fb └─────────────┘
-                 └───────────────┘   │        └── v_c (tail I_b, off while wta_rst) ── iwin
+                 └───────────────┘   │        └── v_c (40 nA tail, off while wta_rst) ── iwin
  code[i][3:0] ──────► trim_dac ──────┘
 ```
 
@@ -109,8 +111,8 @@ the margin to the budget of 200. That item stands in signoff/pending.
 ## Use
 
 Two commands do all the set-up and work on a machine with the tools below.
-Both draw the WTA core first, because every bench simulates its extracted
-netlist.
+Both draw the four blocks first, because every bench simulates their
+extracted netlists.
 
 | command | what it does |
 |---|---|
@@ -121,8 +123,8 @@ Records that CI does not run are make targets as well.
 
 | command | what it does |
 |---|---|
-| `make layout` | draws the WTA core in Magic into build/layout/ |
-| `make layout-plot` | draws doc/wta_core_layout.png from that layout |
+| `make layout` | draws the WTA core, trim DAC, winner comparator and bias generator in Magic into build/layout/ (`make layout-NAME` draws one) |
+| `make layout-plot` | draws doc/NAME_layout.png of every block from those layouts |
 | `make hysteresis-levels` | hysteresis with the holder at 10, 20 and 40 nA, with ibias fixed and scaled |
 | `make crossings` | the shortest bench of each block at the crossings of the corner ranges (doc/crossings.rst) |
 | `make calibration` | full calibration by jerwin_cal in d_cosim on the transistors at typical, nominal and two mismatch samples |
@@ -141,25 +143,44 @@ PASS is signed off. gnuplot is needed only for `make plots`.
 
 | block | file | contents |
 |---|---|---|
-| bias generator | spice/bias_gen.spice | master PMOS diode on ibias, 5 nA units for every PMOS source, NMOS lines for the tail, threshold, DAC and input cascode, the cascode line, and the reference diode on iref |
+| bias generator | spice/bias_gen.spice, layout/bias_gen.tcl | master PMOS diode on ibias, 5 nA units for every PMOS source, NMOS lines for the 40 nA tail, the 4 nA threshold units, the DAC and the input cascode, the cascode line, the reference diode on iref, MIM bypass over the array |
 | input mirror | spice/input_mirror.spice | common-gate NMOS below the pin, wide-swing cascoded pfet_01v8 mirror, changeover to a reference sink of forty 1 um by 20 um devices in series while cal is high, dummy diode for the sensor current |
-| WTA cell | spice/wta_cell.spice | Lazzaro pair M1 and M2, a 5 fF MIM capacitor from v_i to v_c that damps the winner loop, output mirror with a 3x copy to the comparator and a 1x copy to iwin, steered 5 nA excitatory feedback |
-| WTA core | spice/wta_core.spice, layout/wta_core.tcl | eight cells and eight mirrors, the 10 nA tail with its wta_rst switch, mode inverters, end dummies; drawn in Magic from the kit's generators |
-| trim DAC | spice/trim_dac.spice | 15 units of about 0.41 nA (2% of 20 nA at the pin) in binary groups, steered into v_i or to vdd |
-| winner comparator | spice/winner_comp.spice | 3x copy against a 10 nA sink (3 nA with thr_low) on a 16 fF integrating capacitor, inverter chain to the flag, nand of flag and hyst_en for the feedback switch |
+| WTA cell | spice/wta_cell.spice | Lazzaro pair M1 (two 2 um by 4 um fingers) and M2, a 5 fF MIM capacitor from v_i to v_c, output mirror with a 3x copy to the comparator and a 1x copy to iwin, steered 5 nA excitatory feedback |
+| WTA core | spice/wta_core.spice, layout/wta_core.tcl | eight cells and eight mirrors, the 40 nA tail with its wta_rst switch, mode inverters, end dummies |
+| trim DAC | spice/trim_dac.spice, layout/trim_dac.tcl | 15 units of about 0.41 nA (2% of 20 nA at the pin) in binary groups, steered into v_i or to vdd |
+| winner comparator | spice/winner_comp.spice, layout/winner_comp.tcl | 3x copy against a 40 nA sink (12 nA with thr_low) of 4 nA units on a 16 fF integrating capacitor, inverter chain to the flag, nand of flag and hyst_en for the feedback switch |
+| layout primitives | layout/primitives.tcl | rectangles, via stacks, devices and MIMs from the kit's generators, device pins and dummy rings, written-out wires, labelled ports, sourced by every block script |
 | top | spice/jerwin.spice | the blocks above, no devices of its own |
 | calibration logic | rtl/jerwin_cal.sv | reset and decide phases, winner from the falling-edge register, thr_low, stall_err, range_err, done after eight distinct winners |
 | network model | model/jerwin_model.sv | real-number model: mirror lag, trim DACs, softmax share with takeover charge, feedback, comparator lag and threshold, flag fall after wta_rst |
 | logic flow | flow/ | ORFS configuration, SDC and run script for jerwin_cal on sky130hd |
 
-The WTA core is drawn as four groups of two neighbouring cells. Each group
-interleaves its own M1 devices (a b b a) and mirror pairs (a1 a2 b1 b2 b2
-b1 a2 a1) between rows of dummies, so that every v_i stays within about
-60 um. v_c runs the array once and is fed by the tail at its centre. The
-core measures 243 um by 185 um. `make layout-plot` draws
-doc/wta_core_layout.png from the built GDS.
+Every block is drawn by its own Magic script from the kit's device
+generators. The WTA core is drawn as four groups of two neighbouring cells.
+Each group interleaves its own M1 fingers (a b b a) and mirror pairs (a1 a2
+b1 b2 b2 b1 a2 a1) between rows of dummies, so that every v_i stays within
+about 60 um. v_c runs the array once and is fed by the tail at its centre.
+The trim DAC draws its 15 units in one row, bits interleaved about the
+centre (3 2 3 1 3 2 3 0 3 2 3 1 3 2 3) with a dummy at each end and the
+switches at the v_i end. The comparator draws its ten threshold units in
+one row with dummies, the three always-on and seven switched units about
+one centroid, with the integrating MIM at the cmp end. The bias generator
+interleaves the master units with the units of every line they set, point
+symmetric about the DAC unit, with dummies on every side, the reference
+stack beside them and the bypass MIMs over the array.
+
+| block | size | area |
+|---|---|---|
+| WTA core | 243 um by 185 um | 45,004 um2 |
+| trim DAC | 60.3 um by 35.5 um | 2,137 um2 |
+| winner comparator | 67.4 um by 10.8 um | 727 um2 |
+| bias generator | 125 um by 98 um | 12,218 um2 |
 
 ![WTA core layout](doc/wta_core_layout.png)
+
+![trim DAC layout](doc/trim_dac_layout.png)
+![winner comparator layout](doc/winner_comp_layout.png)
+![bias generator layout](doc/bias_gen_layout.png)
 
 ## Ports
 
@@ -169,11 +190,11 @@ doc/wta_core_layout.png from the built GDS.
 | in0 to in7 | current drawn out of the pin | 0 to 40 nA, 20 nA nominal | sensor inputs, resting near 0.42 V |
 | ibias | current drawn out of the pin | 20 nA | bias generator input |
 | iref | current into the pin | 20 nA | calibration reference |
-| iwin | current out of the pin | 10 nA | sum of the cells' output copies |
+| iwin | current out of the pin | 40 nA | sum of the cells' output copies |
 | flag0 to flag7 | digital out | vdd logic | winner flags |
 | cal | digital in | vdd logic | calibration: each mirror takes its reference sink in place of its pin |
 | wta_rst | digital in | vdd logic | turns the tail off |
-| thr_low | digital in | vdd logic | lowers the flag threshold from I_b/3 to I_b/10 |
+| thr_low | digital in | vdd logic | lowers the flag threshold from a third of the tail to a tenth |
 | hyst_en | digital in | vdd logic | enables the excitatory feedback |
 | code0_0 to code7_3 | digital in | vdd logic | trim codes, bit 0 first |
 
@@ -188,9 +209,12 @@ strongest input through every cell, a lead under the hysteresis right after
 cal falls, and a holder with hysteresis against a weaker challenger.
 
 The resolution bench is a Tcl command bench that drives ngspice sessions for
-one mismatch sample. It finds each cell's offset by bisection on operating
-points, reads each DAC bit's current at its steering switch with the cell
-winning and refers it to the pin through the mirror gain of the same run,
+one mismatch sample. It finds each cell's switch points by secant steps on
+operating points, on the logit of the cell's share of the tail computed
+from every v_i, until a flagged and an unflagged point lie within 20 pA. It
+reads the DAC current at a 0 V probe on each DAC's v_i pin with the cell
+winning at codes 15, 14, 13 and 11, refers it to the pin through the mirror
+gain of the same run,
 takes the reference sink errors from bench copies of the sink, and measures
 the ratio of the calibration level to the operating level, the two-flag
 band and the delay of the flags after wta_rst. jerwin_cal then runs in
@@ -200,9 +224,18 @@ placements of a 4% lead. The model bench fits the model's parameters from
 block benches at the same corner and compares its selection time with the
 transistors' (doc/datasheet.rst, Network model).
 
-The ripple bench reads the winner's current from a bench replica of the
-winner's output diode, driven from that diode's net through one sensing
-source, because extraction renumbers the devices of the core. The core
+The ripple bench starts from the operating point, takes the ripple-free
+reference from 1 us to 5 us and then 20 us or 20 periods of ripple. It
+reads the winner's current from a bench replica of the winner's output
+diode, driven from that diode's net through one sensing source, because
+extraction renumbers the devices of the core. The noise bench (an ngspice
+.noise deck) integrates the output noise at the winner's comparator input
+over 10 Hz to 1 GHz and refers it to the input with the gain at 10 Hz. It
+is an estimate, because ngspice has no periodic noise analysis and its
+devices are silent in transient. Each drawn block also has a configuration
+of its own (signoff/trim_dac.toml, signoff/winner_comp.toml and
+signoff/bias_gen.toml) with its DRC, LVS and one row on a bench of the
+block alone with a real neighbour. The core
 bench (signoff/wta_core.toml) simulates the extracted core alone with the
 bias generator and the comparators as its neighbours, and prints the
 wiring capacitance of v_c and of every v_i.
@@ -212,12 +245,13 @@ jerwin_cal around the model, with a reset test of jerwin_cal alone from
 power-up with unknown inputs. The flow bench (flow/) takes jerwin_cal
 through the stock OpenROAD flow on sky130hd and judges the routed block at
 the slow and fast corners with a 5% derate. Four planted faults, each a
-patch applied to a copy, must each fail its row: a DAC drawn with units of
-the wrong length (dac_lsb, a fitted parameter of the model), a bias master
-with two of its four units (hysteresis), flags sampled on the wrong clock
-edge (logic_bench) and a v_c strap cut short in the layout (LVS of the
-core).
+patch applied to a copy, must each fail its row: a DAC whose units are 10 um
+long in the schematic and the layout (dac_lsb, a fitted parameter of the
+model, and dac_lsb_drawn of the DAC alone), a bias master that keeps two of
+its four units in the schematic and draws the other two as dummies
+(hysteresis), flags sampled on the wrong clock edge (logic_bench) and a v_c
+strap cut short in the layout (LVS of the core).
 
-doc/design_review.rst holds the review of the plan and of the first
-circuit, with the test or run that covers each finding, and
+doc/design_review.rst holds the review of the plan, of the first circuit
+and of the plan for the complete macro, with the test or run that covers each finding, and
 doc/failures.rst the design failures met on the way.
