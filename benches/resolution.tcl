@@ -11,8 +11,10 @@ set level [expr {$vdd / 2.0}]
 set nominal 20e-9
 
 # switch points to 20 pA (0.1%), each found between a flagged and an
-# unflagged operating point by a secant search on the comparator input
+# unflagged operating point by a secant search on the share's logit, and
+# offsets beyond 35% fail the run
 set tolerance 20e-12
+set span 0.35
 set logit_slope 1e10
 set secant_reach 1.5e-9
 set secant_points 16
@@ -227,13 +229,13 @@ proc switch_probe {cell swept direction x} {
     return [list [expr {!$high}] [expr {-$logit}]]
 }
 
-# Switch point of cell as in$swept moves, from x0 and x1: secant steps on
+# Switch point of cell as in$swept moves from x0: secant steps on
 # the share's logit, each held inside the bracket of flagged and unflagged
 # points and clear of its ends by half the tolerance, so that a good
 # estimate closes the bracket from both sides. Where the comparator's own
 # offset puts the flag's switch past the logit root, the steps past the
 # root double until the bracket has both ends.
-proc switch_point {cell swept direction x0 {x1 ""}} {
+proc switch_point {cell swept direction x0} {
     global tolerance secant_reach secant_points nominal logit_slope
     set low -Inf
     set high Inf
@@ -257,7 +259,7 @@ proc switch_point {cell swept direction x0 {x1 ""}} {
             return [expr {($low + $high) / 2.0}]
         }
         if {$count == 1} {
-            set x [expr {$x1 ne "" ? $x1 : $x - min(max($value / $logit_slope, -$secant_reach), $secant_reach)}]
+            set x [expr {$x - min(max($value / $logit_slope, -$secant_reach), $secant_reach)}]
             continue
         }
         lassign [lindex $points end-1] xa va
@@ -390,6 +392,9 @@ set raw {}
 set starts {}
 for {set cell 0} {$cell < 8} {incr cell} {
     set point [switch_point $cell $cell rise $nominal]
+    if {abs([percent $point]) > $span * 100} {
+        error [format "cell %d switches at %.2f%%, beyond the span of %.0f%%" $cell [percent $point] [expr {$span * 100}]]
+    }
     lappend starts $point
     lappend raw [percent $point]
 }
@@ -497,8 +502,8 @@ for {set cell 0} {$cell < 8} {incr cell} {
 }
 
 # step 4, continued: a 4% lead on each cell in turn
-# The flags are sampled 2 us before the end of each 100 us window, at least
-# 70 us after the decision, so a 4 us step limit is ample for them.
+# The flags are sampled 2 us before the end of each 100 us window, more
+# than 60 us after the decisions, so a 4 us step limit is ample for them.
 spice_do "tran 1u [expr {8 * $placement}] 0 4u\nwrdata [file join $dir place.txt] [join $flags { }]"
 session_close
 

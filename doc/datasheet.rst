@@ -5,10 +5,11 @@ jerwin selects the strongest of eight sensor currents near 20 nA and raises
 its flag. Each input is copied into a Lazzaro winner-take-all cell by a
 cascoded PMOS mirror behind an NMOS common-gate stage, so the sensor pin
 rests near 0.42 V and its capacitance stays off the mirror gate. The cells
-share a 10 nA tail on v_c. The winner's M2 carries the tail, a 3x copy of
-it is compared with a 10 nA sink to give the flag, and a 1x copy goes to
+share a 40 nA tail on v_c, twice the largest input, so that the loop of a
+lone winner stays damped. The winner's M2 carries the tail, a 3x copy of
+it is compared with a 40 nA sink to give the flag, and a 1x copy goes to
 iwin. While hyst_en is high the flagged cell also receives about 5 nA of
-excitatory feedback, so the holder yields only to a challenger about 31%
+excitatory feedback, so the holder yields only to a challenger about 27%
 stronger.
 
 Every cell has a 4-bit trim DAC that sinks about 0.41 nA per LSB (2% of
@@ -16,11 +17,12 @@ Every cell has a 4-bit trim DAC that sinks about 0.41 nA per LSB (2% of
 the controller jerwin_cal, which is delivered as synthesisable
 SystemVerilog (rtl/jerwin_cal.sv) and runs on a 5 kHz clock.
 
-Unless a figure says otherwise, it comes from the signoff run of ``make test`` in a clean clone of commit 722a37e, on the extracted WTA
-core (capacitance only) with the bias generator, trim DACs and comparators
-schematic, with junction areas and estimated wire loads. Such figures are
-marked as extracted. Figures marked as model come from the real-number
-model fed with transistor-level parameters of the same run.
+Unless a figure says otherwise, it comes from the signoff run of ``make
+test`` in a clean clone of commit af83eb3, with the WTA core, the trim
+DACs, the comparators and the bias generator each drawn and extracted
+(capacitance only). The wires between the blocks are not drawn yet. Such
+figures are marked as extracted. Figures marked as model come from the
+real-number model fed with transistor-level parameters of the same run.
 
 Ports
 -----
@@ -50,7 +52,7 @@ Ports
      - calibration reference, copied once for every cell
    * - iwin
      - current out of the pin
-     - 10 nA
+     - 40 nA
      - copy of the tail from the winning cell
    * - flag0 to flag7
      - digital out
@@ -131,7 +133,7 @@ In normal operation cal, wta_rst and thr_low are low and the codes are
 frozen. The network follows its inputs continuously, and the flag of the
 strongest input is high. With hyst_en high the holder keeps its flag until a
 challenger leads it by the hysteresis. With hyst_en low two inputs closer
-than the two-flag band (about 0.4%) both raise their flags.
+than the two-flag band (about 0.6%) both raise their flags.
 
 .. list-table::
    :header-rows: 1
@@ -174,13 +176,13 @@ corner where the row has samples.
      - limit
      - source
    * - challenger lead at which the holder yields
-     - 30.9 to 31.1%
-     - 30.6 to 31.6%
+     - 27.0 to 27.1%
+     - 26.6 to 27.6%
      - 10 to 40%
      - extracted
    * - selection time, 20 and 30 nA swapped
-     - 15.1 us
-     - 15.5 us (ss_cold)
+     - 10.1 us
+     - 10.6 us (ss_cold)
      - 20 us
      - extracted
    * - extra flag edges after a swap
@@ -188,7 +190,7 @@ corner where the row has samples.
      - 0
      - 0
      - extracted
-   * - peaking of the winner loop, 20 and 40 nA
+   * - peaking of the winner loop, 20 and 40 nA, others 2% below and dark
      - 0 dB
      - 0 dB
      - 2.3 dB
@@ -199,91 +201,116 @@ corner where the row has samples.
      - 0
      - extracted
    * - lead needed after trim
-     - 1.09 to 2.18%
-     - 2.21% (ss_cold, ff_hot)
+     - 1.41 to 2.51%
+     - 2.53% (ff_hot)
      - 4%
      - extracted
    * - lead needed untrimmed
-     - 4.41 to 9.60%
-     - 10.49% (ss_cold)
+     - 6.66 to 10.19%
+     - 11.13% (ss_cold)
      - 10%, stretch
      - extracted
+   * - input-referred noise of a decision, sigma
+     - 0.18%
+     - 0.18% (tt, ff_hot)
+     - 0.5%
+     - extracted, estimate from .noise
    * - flag glitches, 50 mV ripple at 1 and 10 MHz
      - 0
      - 0
      - 0
      - extracted
    * - winner current move, 50 mV ripple
-     - 1.23% (1 MHz), 0.73% (10 MHz)
-     - 1.73% (ss_cold, 1 MHz)
+     - 1.02% (1 MHz), 0.39% (10 MHz)
+     - 1.15% (ff_hot, 1 MHz)
      - 10%
      - extracted
    * - winner current move, 100 mV ripple
-     - 2.60% (1 MHz), 2.75% (10 MHz)
-     - 4.11% (ss_cold, 1 MHz)
+     - 1.96% (1 MHz), 1.79% (10 MHz)
+     - 2.19% (ff_hot, 1 MHz)
      - 10%, stretch
      - extracted
    * - start-up, supply at 90% to one correct flag
-     - 20.6 us
-     - 27.7 us (ss_cold)
+     - 0.4 us
+     - 1.95 us (ss_cold)
      - 100 us
      - extracted
    * - supply current, inputs at 20 nA
-     - 0.629 uA
+     - 0.809 uA
      - typical only
      - 2 uA
      - extracted
    * - calibration clocks
-     - 13 to 25
-     - 28 (ss_cold)
+     - 19 to 33
+     - 36 (ss_cold)
      - 160
      - model
    * - residual spread after calibration
-     - 0.96 to 2.45%
-     - 2.45% (tt)
+     - 1.41 to 2.61%
+     - 2.61% (tt)
      - 3%
      - model
    * - mean LSB at the pin, per sample
-     - 1.96 to 2.11%
-     - 1.92 to 2.11%
-     - 
+     - 1.90 to 2.05%
+     - 1.85 to 2.05%
+     -
      - extracted
    * - worst code step error
-     - 
-     - 0.18 LSB
-     - 
+     -
+     - 0.22 LSB (ss_cold)
+     -
      - extracted
    * - reference sink spread, peak to peak
-     - 0.19 to 0.33%
+     - 0.16 to 0.34%
      - 0.35% (ss_cold)
-     - 
+     -
      - extracted
    * - calibration level over operating level
-     - 0.999 to 1.002
-     - 0.995 to 1.006
-     - 
+     - 1.000 to 1.002
+     - 0.996 to 1.006
+     -
      - extracted
    * - flags' fall after wta_rst rises
-     - 8.5 to 9.9 us
-     - 8.4 to 9.9 us
-     - 
+     - 2.6 to 3.5 us
+     - 2.6 to 3.5 us
+     -
      - extracted
-   * - wiring capacitance of v_i
-     - 12.8 fF, largest
-     - 
-     - 30 fF
-     - layout
-   * - wiring capacitance of v_c
-     - 108.8 fF
-     - 
-     - 
-     - layout
+   * - DAC LSB of the DAC alone, at the winner's v_i
+     - 2.006%
+     - 1.961% (ss_cold)
+     - 1.8 to 2.2%
+     - extracted DAC
+   * - comparator errors alone, 16 cases
+     - 0
+     - 0
+     - 0
+     - extracted comparator
+   * - bias line current move alone, 50 mV ripple
+     - 0.21% (1 MHz)
+     - 0.22% (ss_cold, 1 MHz)
+     - 10%
+     - extracted bias generator
+
+The noise figure integrates the output noise at the winner's comparator
+input over 10 Hz to 1 GHz and refers it to the input with the gain at
+10 Hz, with the winner at 20 nA and the others 2% below. It is an estimate
+from .noise, because ngspice has no periodic noise analysis and its devices
+are silent in transient. The nfets give 71 to 72% of the output noise
+power and the pfets 28 to 29% at every corner, two nfets of the core half
+of it, and the resistors of the bench nothing measurable.
+
+The hysteresis bench ramps the challenger from 0.8 to 1.15 of the holder
+in 40 us and then at 0.068% of the holder a microsecond up to 1.45, so the
+selection delay adds about half a percent to the yield figure. The ripple
+bench starts from the operating point, takes its reference from 1 us to
+5 us and then runs 20 us or 20 periods of ripple with a step limit of a
+tenth of the period. Rerun at tt and 10 MHz with limits of a 25th and a
+50th of the period it gave 0.54% and 0.48% against 0.39%.
 
 The LSB, sink spread, calibration level and flag fall come from each
 sample's resolution run. The core alone, with the bias generator and the
-comparators as its neighbours (signoff/wta_core.toml), selects in 13.3 us at
-tt and 13.7 us at ss_cold. Its DRC is clean, LVS matches and the planted
-layout fault (a v_c strap cut short) fails LVS.
+comparators as its neighbours (signoff/wta_core.toml), is given under
+Layout, with the blocks signed off alone.
 
 Calibration
 -----------
@@ -307,9 +334,10 @@ falls, so the last calibration winner is not locked in while the mirrors
 move from the reference copies back to the pins.
 
 The DAC line carries the gates of 120 units on 5 nA. From power-up its
-full-scale current settles within 1% in 1.45 to 1.61 ms (``make
-dac-startup``, at tt and at the slow and fast crossings, schematic), so
-rst_n must be released at least 2 ms after the supply reaches 90%.
+full-scale current settles within 1% in 1.51 to 1.69 ms (``make
+dac-startup`` at tt and at the slow and fast crossings, on the drawn bias
+generator and DACs of commit af83eb3), so rst_n must be released at least
+2 ms after the supply reaches 90%.
 
 .. list-table::
    :header-rows: 1
@@ -399,7 +427,10 @@ about 100 us of slack at 5 kHz.
 Full transistor calibration
 ---------------------------
 
-``make calibration`` runs jerwin_cal in ngspice through d_cosim against the
+The record below was made before commit 3be4b5c, on the circuit with the
+10 nA tail and the schematic DAC, comparator and bias generator. It has not been
+rerun on the 40 nA tail with every block drawn, and it stands in
+signoff/pending. ``make calibration`` runs jerwin_cal in ngspice through d_cosim against the
 whole transistor circuit at typical until done, once with nominal devices
 and once for each of mismatch samples 1 and 2 of the resolution bench, and
 then finds each trimmed cell's switch point by bisection. signoff runs no
@@ -431,10 +462,11 @@ others, as the share curve of the tied cells sets.
 
 For both samples the model in the resolution bench gives the same codes,
 with 16 and 13 clocks, and trimmed switch points within 0.07% of these
-(tt samples 1 and 2 of the signoff run of ``make test`` in a clean clone of commit 722a37e). The function bench
-calibrates nominal devices through d_cosim at every corner, with in3 at
-30 nA and the other sensors at 10 nA, and ends in done after 15 clocks at
-each.
+(tt samples 1 and 2 of the signoff run of ``make test`` in a clean clone
+of commit 722a37e). In the signoff run of commit af83eb3, with the 40 nA
+tail and every block drawn, the function bench calibrates nominal devices
+through d_cosim at every corner, with in3 at 30 nA and the other sensors at
+10 nA, and ends in done after 15 clocks with every code at 1 at each.
 
 Offsets before and after trim
 -----------------------------
@@ -448,8 +480,8 @@ resolution row holds under 4%.
 .. image:: offsets_trim.png
 
 The plot shows every cell of the ten samples at each corner, from the
-resolution runs of the signoff run of ``make test`` in a clean clone of commit 722a37e (extracted, codes from the
-model). The table gives their ranges.
+resolution runs of the signoff run of commit af83eb3 (extracted, codes
+from the model). The table gives their ranges.
 
 .. list-table::
    :header-rows: 1
@@ -459,16 +491,16 @@ model). The table gives their ranges.
      - trimmed
      - codes
    * - tt
-     - -5.23 to 9.60%
-     - -0.79 to 2.18%
-     - 1 to 5
+     - -3.38 to 10.19%
+     - -0.75 to 2.51%
+     - 1 to 6
    * - ss_cold
-     - -5.71 to 10.49%
-     - -0.71 to 2.21%
+     - -3.72 to 11.13%
+     - -0.27 to 2.15%
      - 1 to 6
    * - ff_hot
-     - -4.75 to 8.51%
-     - -0.68 to 2.21%
+     - -2.92 to 9.01%
+     - -0.36 to 2.53%
      - 1 to 5
 
 Hysteresis against the holder's level
@@ -478,8 +510,8 @@ The feedback is a fixed 5 nA unit of the bias master, so the lead at which
 the holder yields depends on the holder's level. Every current of the IP
 scales with ibias, so a system that moves its operating level should move
 ibias with it. The figures below come from ``make hysteresis-levels`` at
-typical, on the extracted core. Each is the mean of the two orders of the
-bench, which agree within 0.2%.
+typical, on the drawn blocks of commit af83eb3. Each is the mean of the two
+orders of the bench, which agree within 0.5%.
 
 .. list-table::
    :header-rows: 1
@@ -488,21 +520,21 @@ bench, which agree within 0.2%.
      - ibias 20 nA
      - ibias at the holder level
    * - 10 nA
-     - 58.8%
-     - 35.8%
+     - 77.8%
+     - 29.3%
    * - 20 nA
-     - 31.0%
-     - 31.0%
+     - 27.1%
+     - 27.1%
    * - 40 nA
-     - 16.8%
-     - 28.3%
+     - 15.6%
+     - 25.9%
 
 .. image:: hysteresis_loop.png
 
-The hysteresis loop at tt (extracted, the same run): the flags of cell 2 and
-cell 5 against the lead of in5 over in2. The branch on the right is cell 2
-holding while in5 rises, the branch on the left cell 5 holding while in2
-rises.
+The hysteresis loop at tt (extracted, the signoff run of commit af83eb3):
+the flags of cell 2 and cell 5 against the lead of in5 over in2. The
+branch on the right is cell 2 holding while in5 rises, the branch on the
+left cell 5 holding while in2 rises.
 
 Calibration level
 -----------------
@@ -520,27 +552,31 @@ model takes the measured ratio from each sample's resolution run.
 Dynamics
 --------
 
+The plots of this section come from the signoff run of commit af83eb3
+(extracted).
+
 .. image:: selection_transient.png
 
-Selection transient (extracted, the same run): the flags of cells 1 and 6 at the
-three corners as 30 nA moves from cell 1 to cell 6 within 1 us, the other
-inputs at 20 and 10 nA, hysteresis on. The new winner's flag rises about
-10 us after the swap and the old one's falls about 5 us later, so both are
-high together for a few microseconds. The selection time counts until both
-have changed.
+Selection transient: the flags of cells 1 and 6 at the three corners as
+30 nA moves from cell 1 to cell 6 within 1 us, the other inputs at 20 and
+10 nA, hysteresis on. The new winner's flag rises 8 to 9 us after the swap
+and the old one's falls about 1.5 us later, so both are high together for
+a short time. The selection time counts until both have changed.
 
 .. image:: stability_response.png
 
-Winner loop response (extracted, the same run): v_c against the winning input
-current at 20 and 40 nA at the three corners, the other inputs 2% below and
-hysteresis off, normalised to its low-frequency value. No curve rises above
-its low-frequency level.
+Winner loop response: v_c against the winning input current at 20 and
+40 nA at the three corners, the other inputs dark and hysteresis off,
+normalised to its low-frequency value. No curve rises above its
+low-frequency level. The resonance near 1 MHz stays 1.5 dB or more below
+it, and a 2% step of the winning input overshoots v_c by at most 0.5%
+(40 nA, others dark).
 
 .. image:: ripple_current.png
 
-Winner current under 50 mV of square supply ripple at 1 and 10 MHz
-(extracted, tt, the same run), raw and averaged over each ripple period,
-against its mean before the ripple, with the challenger 2% below.
+Winner current under 50 mV of square supply ripple at 1 and 10 MHz (tt),
+raw and averaged over each ripple period, against its mean before the
+ripple, with the challenger 2% below.
 
 Network model
 -------------
@@ -568,7 +604,8 @@ circuit and on the model. model/typical.params holds the parameters at tt
 constants and thresholds while it measures each sample's offsets, DAC
 weights, sink errors, calibration level, band and flag fall.
 
-The parameters fitted at tt in the signoff run of ``make test`` in a clean clone of commit 722a37e are these.
+The parameters fitted at tt in the signoff run of ``make test`` in a clean
+clone of commit af83eb3 are these.
 
 .. list-table::
    :header-rows: 1
@@ -580,60 +617,110 @@ The parameters fitted at tt in the signoff run of ``make test`` in a clean clone
      - 0.24
      - pin of the new winner after the swap
    * - band_pct
-     - 0.361
+     - 0.576
      - two-flag band of the core, holder at 30 nA
    * - tau_share_us
-     - 6.60
-     - decision after a reset, 2.86 us to the trip
+     - 3.23
+     - decision after a reset, 1.39 us to the trip
    * - tau_fall_us
-     - 0.05
-     - old winner's output, down 1.64 us after the swap (the floor of the fit)
+     - 1.28
+     - old winner's output, down 7.92 us after the swap
    * - takeover_fc
-     - 26.7
-     - new winner's output, up 8.34 us after the swap
+     - 33.3
+     - new winner's output, up 7.97 us after the swap
    * - thr_share
-     - 0.352
-     - comparator trip of 11.1 nA against a full output of 31.7 nA
+     - 0.351
+     - comparator trip of 44.0 nA against a full output of 125.4 nA
    * - thr_low_share
      - 0.106
-     - comparator trip of 3.36 nA with thr_low
+     - comparator trip of 13.3 nA with thr_low
    * - tau_comp_us
-     - 4.50
-     - comparator delays of 1.85 us up and 4.95 us down
+     - 1.64
+     - comparator delays of 0.69 us up and 1.77 us down
    * - fb_na
      - 5.23
      - takeover of the challenger moved from 30.00 to 35.23 nA
    * - flag_fall_ns
-     - 6476
+     - 2285
      - core's fall at a reset and the comparator's fall
    * - DAC LSB
-     - 2.007% of 20 nA
-     - DAC currents at code 15 (row dac_lsb, 1.8 to 2.2%)
+     - 2.014% of 20 nA
+     - DAC current at code 15 (row dac_lsb, 1.8 to 2.2%)
 
-On the selection stimulus the transistors change both flags 15.1 and
-14.9 us after the two swaps, and the model 12.8 us after each, so the
-model's selection time is 15.5% short (row model_agreement, at most 20%).
-The aim of 10% is missed. In the transistor circuit the old winner's flag
-falls about 5 us after the new one rises, while the model lowers the old
-share as soon as the new winner takes over. The planted fault with DAC
-units of half length raises the fitted LSB to 3.87%, which the row dac_lsb
-catches.
+The tail measures 42.4 nA. On the selection stimulus the transistors change
+both flags 10.13 and 9.93 us after the two swaps, and the model 10.33 and
+10.32 us after them, so the model's selection time is 4.0% long (row
+model_agreement, at most 20%, with an aim of 10%). The planted fault with
+DAC units of half length, drawn and in the schematic, moves the fitted LSB
+out of the row dac_lsb, and the DAC's own row dac_lsb_drawn.
 
 Limitations
 -----------
 
-The WTA core is drawn and extracted with capacitance only. The bias
-generator, trim DACs and comparators stay schematic, with junction areas
-and estimated wire loads.
+Every block is drawn and extracted with capacitance only, but the macro
+that places them and draws the wires between them is not assembled yet, so
+the wire from each DAC to its v_i, the bias lines and the comparator inputs
+are not in any extraction. The DAC alone adds 1.55 fF of wiring to its v_i.
 
 The model's share follows the fitted takeover of a swap with the holder's
-feedback on. Without feedback the core's old winner drops its share within
-about 2 us, faster than the model lets it, so the model's selection time is
-meant for the hysteresis case of the selection stimulus.
+feedback on, so the model's selection time is meant for the hysteresis case
+of the selection stimulus.
+
+Layout
+------
+
+Each block is drawn by its own Magic script (layout/) from the kit's
+device generators and signed off alone: DRC clean, LVS matching, and one
+row on a bench of the block with a real neighbour. The figures come from
+the signoff runs of the same clean clone of commit af83eb3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - size
+     - its own row, typical
+     - worst
+   * - WTA core
+     - 243 um by 185 um
+     - core_selection 8.8 us, with the bias generator and comparators
+     - 9.2 us (ss_cold)
+   * - trim DAC
+     - 60.3 um by 35.5 um
+     - dac_lsb_drawn 2.006%
+     - 1.961% (ss_cold)
+   * - winner comparator
+     - 67.4 um by 10.8 um
+     - comp_function, 0 errors
+     - 0
+   * - bias generator
+     - 125 um by 98 um
+     - bias_ripple 0.21% (1 MHz), 0.04% (10 MHz)
+     - 0.22% (ss_cold, 1 MHz)
+
+The core's largest v_i wiring is 13.4 fF (row core_vi_capacitance, at
+most 30 fF) and v_c carries 79.8 fF, down from 108.8 fF with the longer M1. The planted
+layout fault (a v_c strap cut short) fails the core's LVS.
 
 .. image:: wta_core_layout.png
 
-Layout of the WTA core (``make layout-plot``), 243 um by 185 um: four
-groups of two neighbouring cells, each interleaving its M1 devices and its
-mirror pairs between rows of dummies, with v_c fed from the tail at the
-centre.
+The WTA core: four groups of two neighbouring cells, each interleaving its
+M1 fingers and its mirror pairs between rows of dummies, with v_c fed from
+the tail at the centre.
+
+.. image:: trim_dac_layout.png
+
+The trim DAC: 15 units in one row (3 2 3 1 3 2 3 0 3 2 3 1 3 2 3) with a
+dummy at each end, the steering switches and bit inverters at the v_i end.
+
+.. image:: winner_comp_layout.png
+
+The winner comparator: the threshold units in one row with dummies, the
+integrating MIM at the cmp end and the gates at the flag end.
+
+.. image:: bias_gen_layout.png
+
+The bias generator: the master units interleaved with the units of every
+line point-symmetric about the DAC unit, dummies on every side, the line
+diodes above, the reference stack at the left and the bypass MIMs over the
+array.

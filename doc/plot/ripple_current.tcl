@@ -4,8 +4,8 @@ plot::main ripple_current {
     set folder [plot::run_folder $argv]
 
     # timing of the deck
-    set reference_start 10e-6
-    set ripple_start 30e-6
+    set reference_start 1e-6
+    set ripple_start 5e-6
     set ripple_time 20e-6
 
     set blocks {}
@@ -22,7 +22,7 @@ plot::main ripple_current {
 
         set reference [measure::mean $time $current $reference_start $ripple_start]
         set averages [measure::period_averages $time $current $ripple_start $period $count]
-        lassign [plot::window $time [list $current] [expr {$ripple_start - 5e-6}] [expr {$ripple_start + $ripple_time}]] \
+        lassign [plot::window $time [list $current] [expr {$ripple_start - 4e-6}] [expr {$ripple_start + $ripple_time}]] \
             xs raw
         set low [expr {min($low, floor([tcl::mathfunc::min {*}$raw]) - 1)}]
         set high [expr {max($high, ceil([tcl::mathfunc::max {*}$raw]) + 2)}]

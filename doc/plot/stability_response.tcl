@@ -8,7 +8,7 @@ plot::main stability_response {
     set lines {}
     foreach corner $plot::corners {
         foreach level {20 40} {
-            set path [file join $folder stability ${corner}_input_na_$level stability_ac.txt]
+            set path [file join $folder stability ${corner}_input_na_${level}_others_pct_0 stability_ac.txt]
             set data [plot::wave $path {frequency gain}]
             set frequencies [wave::column $data frequency]
             set gains [wave::column $data gain]

@@ -28,85 +28,84 @@ assembles them is not drawn yet.
 ## Results
 
 Every figure comes from the `signoff run` of `make test` in a clean clone of
-commit 722a37e (`bash .ci/run` with an empty HOME). The WTA core is drawn
-and extracted (capacitance only), and the bias generator, trim DACs and
-comparators are schematic with estimated wire loads. The table marks this
-source as extracted. Typical is tt at 1.8 V and 27 C. The worst case is
-taken over tt, ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), and over ten
-fixed-seed mismatch samples a corner where the row has samples. Model
-figures come from the real-number model fed with transistor-level
-parameters of the same run. signoff/jerwin.toml and signoff/wta_core.toml
-both end in SIGNOFF PASS.
+commit af83eb3 (`bash .ci/run` with an empty HOME). The WTA core, the trim
+DACs, the comparators and the bias generator are each drawn and extracted
+(capacitance only), and the table marks this source as extracted. The wires
+between the blocks are not drawn yet. Typical is tt at 1.8 V and 27 C. The
+worst case is taken over tt, ss_cold (1.62 V, 0 C) and ff_hot (1.98 V,
+70 C), and over ten fixed-seed mismatch samples a corner where the row has
+samples. Model figures come from the real-number model fed with
+transistor-level parameters of the same run. signoff/jerwin.toml,
+signoff/wta_core.toml, signoff/trim_dac.toml, signoff/winner_comp.toml and
+signoff/bias_gen.toml all end in SIGNOFF PASS.
 
 | row | limit | typical | worst | source | status |
 |---|---|---|---|---|---|
 | function errors, typical and every corner | 0 | 0 | 0 | extracted, logic in d_cosim | met |
 | wrong flags, 4% lead after trim | 0 | 0 (10 samples) | 0 | extracted | met |
-| lead needed after trim | at most 4% | 1.09 to 2.18% | 2.21% (ss_cold, ff_hot) | extracted | met |
-| lead needed after trim, stretch | at most 2% | 1.09 to 2.18% | 2.21% | extracted | missed, stretch |
-| lead needed untrimmed, stretch | at most 10% | 4.41 to 9.60% | 10.49% (ss_cold) | extracted | missed, stretch |
-| calibration clocks | at most 160 | 13 to 25 | 28 (ss_cold) | model | met |
-| residual spread after calibration | at most 3% | 0.96 to 2.45% | 2.45% (tt) | model | met |
+| lead needed after trim | at most 4% | 1.41 to 2.51% | 2.53% (ff_hot) | extracted | met |
+| lead needed after trim, stretch | at most 2% | 1.41 to 2.51% | 2.53% | extracted | missed, stretch |
+| lead needed untrimmed, stretch | at most 10% | 6.66 to 10.19% | 11.13% (ss_cold) | extracted | missed, stretch |
+| input-referred noise of a decision, sigma | at most 0.5% | 0.18% | 0.18% (tt, ff_hot) | extracted, estimate from .noise | met |
+| calibration clocks | at most 160 | 19 to 33 | 36 (ss_cold) | model | met |
+| residual spread after calibration | at most 3% | 1.41 to 2.61% | 2.61% (tt) | model | met |
 | calibration handover, one LSB raise | 0 errors | 0 | 0 | extracted | met |
-| hysteresis, challenger lead to yield | 10 to 40% | 30.9 to 31.1% | 30.6 to 31.6% | extracted | met |
-| selection time, 20 and 30 nA swapped | at most 20 us | 15.1 us | 15.5 us (ss_cold) | extracted | met |
+| hysteresis, challenger lead to yield | 10 to 40% | 27.0 to 27.1% | 26.6 to 27.6% | extracted | met |
+| selection time, 20 and 30 nA swapped | at most 20 us | 10.1 us | 10.6 us (ss_cold) | extracted | met |
 | extra flag edges after a swap | 0 | 0 | 0 | extracted | met |
-| loop peaking, winner at 20 and 40 nA | at most 2.3 dB | 0 dB | 0 dB | extracted | met |
+| loop peaking, winner at 20 and 40 nA, others 2% below and dark | at most 2.3 dB | 0 dB | 0 dB | extracted | met |
 | flag glitches, 50 mV ripple | 0 | 0 | 0 | extracted | met |
-| winner current move, 50 mV ripple | at most 10% | 1.23% (1 MHz), 0.73% (10 MHz) | 1.73% (ss_cold, 1 MHz) | extracted | met |
+| winner current move, 50 mV ripple | at most 10% | 1.02% (1 MHz), 0.39% (10 MHz) | 1.15% (ff_hot, 1 MHz) | extracted | met |
 | flag glitches, 100 mV ripple, stretch | 0 | 0 | 0 | extracted | met |
-| winner current move, 100 mV ripple, stretch | at most 10% | 2.60% (1 MHz), 2.75% (10 MHz) | 4.11% (ss_cold, 1 MHz) | extracted | met |
-| start-up, supply at 90% to one correct flag | at most 100 us | 20.6 us | 27.7 us (ss_cold) | extracted | met |
-| supply current, inputs at 20 nA | at most 2 uA | 0.629 uA | typical only | extracted | met |
-| model agreement, selection time | at most 20% | 15.5% | typical only | model against extracted | met |
-| DAC LSB fitted for the model | 1.8 to 2.2% | 2.007% | typical only | schematic DAC | met |
+| winner current move, 100 mV ripple, stretch | at most 10% | 1.96% (1 MHz), 1.79% (10 MHz) | 2.19% (ff_hot, 1 MHz) | extracted | met |
+| start-up, supply at 90% to one correct flag | at most 100 us | 0.4 us | 1.95 us (ss_cold) | extracted | met |
+| supply current, inputs at 20 nA | at most 2 uA | 0.809 uA | typical only | extracted | met |
+| model agreement, selection time | at most 20% | 4.0% | typical only | model against extracted | met |
+| DAC LSB fitted for the model | 1.8 to 2.2% | 2.014% | typical only | extracted DAC | met |
 | logic bench, failed checks | 0 | 0 | no corner | logic around the model | met |
 | reset test, unknown outputs | 0 | 0 | no corner | logic | met |
 | flow, routing and DRC violations | 0 | 0 | | OpenROAD, sky130hd | met |
 | flow, setup slack, slow and fast, 5% derate | at least 0 | | 7.885 ns | OpenROAD, sky130hd | met |
 | flow, hold slack, slow and fast, 5% derate | at least 0 | | 0.182 ns (fast) | OpenROAD, sky130hd | met |
 | planted faults (DAC units, bias master, flag edge) | caught | | | | met |
-| core alone, selection time | at most 20 us | 13.3 us | 13.7 us (ss_cold) | extracted | met |
-| core alone, largest C(v_i) wiring | at most 30 fF | 12.8 fF | 12.8 fF | extracted | met |
-| core DRC, LVS, layout fault | clean, match, caught | | | layout | met |
+| core alone, selection time | at most 20 us | 8.8 us | 9.2 us (ss_cold) | extracted | met |
+| core alone, largest C(v_i) wiring | at most 30 fF | 13.4 fF | 13.4 fF | extracted | met |
+| DAC alone, LSB at the winner's v_i | 1.8 to 2.2% | 2.006% | 1.961% (ss_cold) | extracted | met |
+| comparator alone, wrong flag or fb_n | 0 | 0 | 0 | extracted | met |
+| bias generator alone, line current move, 50 mV ripple | at most 10% | 0.21% (1 MHz), 0.04% (10 MHz) | 0.22% (ss_cold, 1 MHz) | extracted | met |
+| DRC and LVS of the four blocks, the core's layout fault, the DAC alone's fault | clean, match, caught | | | layout | met |
 
-The model agreement misses its aim of 10%, and the selection time at
-ss_cold misses its design goal of 10 us. On the schematic the selection
-took 6.8 us with a first damping capacitor of 2 um by 2 um alone, and
-11.0 us with the final 1.5 um capacitor and the comparator's integrating
-capacitor (single selection runs at ss_cold). The extracted core, with
-109 fF of wiring on v_c against an estimate of 20 fF, brings it to 15.5 us.
 The two missed stretch rows stand in signoff/pending with their best
-figures.
+figures. The smaller M1 that damps the lone winner's loop widens the
+untrimmed offsets, well inside the trim range.
 
-The CI run took 29 minutes on 8 cores and about 190 CPU-minutes, taken
-from the spans of the run folders (the flow runs on two cores).
+.ci/run prints its own CPU time. On this machine's 8 cores the CI run of
+af83eb3 took 34 minutes and 215.7 CPU-minutes (user and system), and a
+clean-clone run of the signed-off commit 193c83e took 45 minutes and 255.2
+CPU-minutes, while other simulations used two to four of the cores for part
+of it. That is 85% of the signed-off commit against a budget of two thirds,
+so the budget stands in signoff/pending. The spans of the run folders give
+each bench's share.
 
-| bench | runs | CPU-minutes |
-|---|---|---|
-| resolution | 30 | 90.2 |
-| ripple | 12 | 48.2 |
-| function | 3 | 10.9 |
-| core (wta_core.toml) | 3 | 8.0 |
-| stability | 6 | 4.6 |
-| handover | 3 | 3.9 |
-| startup | 3 | 3.8 |
-| selection | 3 | 3.2 |
-| hysteresis | 3 | 2.9 |
-| model | 1 | 2.8 |
-| flow | 1 | 2.9 wall, about 4 on two cores |
-| supply | 1 | 0.5 |
-| logic | 1 | 0.1 |
+| bench | runs | CPU-minutes, af83eb3 | CPU-minutes, 193c83e |
+|---|---|---|---|
+| resolution | 30 | 113.4 | 164.5 |
+| ripple | 12 | 29.3 | 67.6 |
+| function | 3 | 15.2 | 18.6 |
+| stability | 12 (6 before) | 11.3 | 7.0 |
+| core (wta_core.toml) | 3 | 10.7 | 11.7 |
+| startup | 3 | 4.9 | 5.1 |
+| hysteresis | 3 | 4.6 | 5.2 |
+| selection | 3 | 4.0 | 4.9 |
+| handover | 3 | 3.8 | 3.6 |
+| model | 1 | 3.1 | 3.6 |
+| flow | 1 | 3.0 wall, on two cores | 4.5 wall |
+| noise | 3 | 0.6 | |
+| supply | 1 | 0.6 | 0.6 |
+| bias generator, DAC, comparator alone | 12 | 0.7 | |
+| logic | 1 | 0.1 | 0.1 |
 
-The three planted faults of signoff/jerwin.toml took 170 s and DRC, LVS,
-extraction and the layout fault about one CPU-minute.
-
-A second clean-clone run, of commit cf464c1 (documents, plots and two
-post-processors changed), gave every figure above unchanged and ended in
-SIGNOFF PASS on both configurations, in 32 minutes. Its run folders span
-about 219 CPU-minutes, the resolution runs 116.6 of them against 90.2 with
-the same bench, so the load of the machine moves the total by more than
-the margin to the budget of 200. That item stands in signoff/pending.
+The three planted faults of signoff/jerwin.toml took 200 s of wall time.
 
 ## Use
 
@@ -214,8 +213,8 @@ operating points, on the logit of the cell's share of the tail computed
 from every v_i, until a flagged and an unflagged point lie within 20 pA. It
 reads the DAC current at a 0 V probe on each DAC's v_i pin with the cell
 winning at codes 15, 14, 13 and 11, refers it to the pin through the mirror
-gain of the same run,
-takes the reference sink errors from bench copies of the sink, and measures
+gain of the same run, takes the reference sink errors from bench copies of
+the sink, and measures
 the ratio of the calibration level to the operating level, the two-flag
 band and the delay of the flags after wta_rst. jerwin_cal then runs in
 Icarus around the real-number model of the network (model/) to give the
@@ -235,8 +234,8 @@ is an estimate, because ngspice has no periodic noise analysis and its
 devices are silent in transient. Each drawn block also has a configuration
 of its own (signoff/trim_dac.toml, signoff/winner_comp.toml and
 signoff/bias_gen.toml) with its DRC, LVS and one row on a bench of the
-block alone with a real neighbour. The core
-bench (signoff/wta_core.toml) simulates the extracted core alone with the
+block alone with a real neighbour. The core bench (signoff/wta_core.toml)
+simulates the extracted core alone with the
 bias generator and the comparators as its neighbours, and prints the
 wiring capacitance of v_c and of every v_i.
 
@@ -253,5 +252,5 @@ its four units in the schematic and draws the other two as dummies
 strap cut short in the layout (LVS of the core).
 
 doc/design_review.rst holds the review of the plan, of the first circuit
-and of the plan for the complete macro, with the test or run that covers each finding, and
-doc/failures.rst the design failures met on the way.
+and of the plan for the complete macro, with the test or run that covers
+each finding, and doc/failures.rst the design failures met on the way.
