@@ -427,18 +427,17 @@ about 100 us of slack at 5 kHz.
 Full transistor calibration
 ---------------------------
 
-The record below was made before commit 3be4b5c, on the circuit with the
-10 nA tail and the schematic DAC, comparator and bias generator. It has not been
-rerun on the 40 nA tail with every block drawn, and it stands in
-signoff/pending. ``make calibration`` runs jerwin_cal in ngspice through d_cosim against the
+``make calibration`` runs jerwin_cal in ngspice through d_cosim against the
 whole transistor circuit at typical until done, once with nominal devices
 and once for each of mismatch samples 1 and 2 of the resolution bench, and
 then finds each trimmed cell's switch point by bisection. signoff runs no
-single mismatch sample, so the record takes two. With nominal devices all
-eight cells tie, every decision first comes out flagless, thr_low resolves
-it, and the calibration ends in done after 15 clocks with every code at 1.
-Each cell then needs 0.38% of lead to raise its flag against the seven
-others, as the share curve of the tied cells sets.
+single mismatch sample, so the record takes two. The figures below come
+from one run of the record on the drawn blocks of commit af83eb3. With
+nominal devices all eight cells tie, every decision first comes out
+flagless, thr_low resolves it, and the calibration ends in done after 15
+clocks with every code at 1. Each cell then needs 0.58% of lead to raise
+its flag against the seven others, as the share curve of the tied cells
+sets.
 
 .. list-table::
    :header-rows: 1
@@ -450,23 +449,26 @@ others, as the share curve of the tied cells sets.
    * - nominal
      - 15
      - 1 1 1 1 1 1 1 1
-     - 0.38%
+     - 0.58%
    * - sample 1
      - 17
-     - 1 2 1 3 2 2 1 2
-     - 2.02%
+     - 1 1 2 4 2 1 2 3
+     - 1.95%
    * - sample 2
-     - 13
-     - 1 2 2 2 1 1 1 1
-     - 2.50%
+     - 33
+     - 2 4 5 1 3 3 3 2
+     - 2.43%
 
-For both samples the model in the resolution bench gives the same codes,
-with 16 and 13 clocks, and trimmed switch points within 0.07% of these
-(tt samples 1 and 2 of the signoff run of ``make test`` in a clean clone
-of commit 722a37e). In the signoff run of commit af83eb3, with the 40 nA
-tail and every block drawn, the function bench calibrates nominal devices
-through d_cosim at every corner, with in3 at 30 nA and the other sensors at
-10 nA, and ends in done after 15 clocks with every code at 1 at each.
+For the same samples the model in the resolution bench (tt samples 1 and 2
+of the signoff run of commit af83eb3) gives the codes 1 1 2 4 2 1 2 4 in 21
+clocks and 2 4 6 1 4 4 3 3 in 30 clocks, and largest trimmed leads of 1.72%
+and 1.41%. The model thus raises one cell of sample 1 and four cells of
+sample 2 by one LSB more than the transistors do. Both calibrations stay
+well inside the resolution row, but the model's codes no longer match the
+transistors' exactly, as they did with the 10 nA tail. The function bench
+calibrates nominal devices through d_cosim at every corner, with in3 at
+30 nA and the other sensors at 10 nA, and ends in done after 15 clocks
+with every code at 1 at each.
 
 Offsets before and after trim
 -----------------------------
