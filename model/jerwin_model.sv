@@ -131,7 +131,6 @@ module jerwin_model (
         end
         width = width_na(strongest);
 
-        charging = 1'b0;
         held = holder();
         for (int k = 0; k < 8; k++) begin
             if (held < 0 || k == held) begin
