@@ -3,6 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root tcl wave.tcl]
 source [file join $root tcl measure.tcl]
+source [file join $root tcl session.tcl]
 source [file join $root model cal_run.tcl]
 
 set dir $env(SIGNOFF_DIR)
@@ -21,51 +22,37 @@ set secant_points 16
 set thermal [expr {1.380649e-23 * ($env(SIGNOFF_TEMP) + 273.15) / 1.602176634e-19}]
 set slope 0.7
 set threshold_logit [expr {log(1.0 / 2.0)}]
-set lsb_nominal 0.41e-9
-
-# dac weights: full scale read with the cell winning by at least this much,
-# and the code 0 level that matches it found between two points this far apart
-set full_scale_margin 1.5e-9
-set gain_step 0.4e-9
 
 # calibration level, interpolated between two normal-mode levels
 set level_low 0.9
 
 # placement transient: 4% lead, one cell a window
 set lead 0.04
-set placement 100e-6
+set placement 60e-6
 
 # network reset in calibration mode, for the model's flag fall delay
-set reset_time 10e-6
-set reset_stop 40e-6
+set reset_time 2e-6
+set reset_stop 22e-6
 
-proc spice_body {file} {
-    # a parent netlist without its own includes, which the cell netlist replaces
-    set handle [open $file]
-    set lines {}
-    foreach line [split [read $handle] \n] {
-        if {![string match -nocase .include* [string trim $line]]} {
-            lappend lines $line
-        }
-    }
-    close $handle
-    return [join $lines \n]
-}
-
-# The top with a 0 V probe on the v_i pin of each trim dac. A drawn dac
+# The top with a 0 V probe between each v_i and its trim dac. A drawn dac
 # renumbers its devices, so its current is read at its pin and not at its
-# switches.
+# switches. Behind the probe a bench source can hold the dac's pin at one
+# level (hold_on at 1), so that every dac is read at the winner's v_i at
+# once. A second bench source can draw an ac current from v_i, against
+# which the input mirror's gain is read.
 proc probed_top {} {
     global root
-    set text [spice_body [file join $root spice jerwin.spice]]
-    set probes {}
+    set text [session::body [file join $root spice jerwin.spice]]
+    set probes [list "vhold_on hold_on vss 0" "vhold_level hold_level vss 0"]
     for {set cell 0} {$cell < 8} {incr cell} {
         set instance "xdac$cell vdd vss v_i$cell "
         if {[string first $instance $text] < 0} {
             error "jerwin.spice has no trim dac instance xdac$cell on v_i$cell"
         }
         set text [string map [list $instance "xdac$cell vdd vss v_idac$cell "] $text]
-        lappend probes "vdac$cell v_i$cell v_idac$cell 0"
+        lappend probes "vdac$cell v_i$cell v_iprobe$cell 0" \
+            "bhold$cell v_iprobe$cell v_idac$cell v = v(hold_on) * (v(v_iprobe$cell) - v(hold_level))" \
+            "igain$cell v_i$cell vss dc 0 ac 0"
     }
     if {[string first ".ends jerwin" $text] < 0} {
         error "jerwin.spice has no .ends jerwin"
@@ -98,8 +85,8 @@ proc netlist {copies} {
         ".include $env(SIGNOFF_HEADER)" \
         ".include $env(SIGNOFF_NETLIST)" \
         [probed_top] \
-        [spice_body [file join $root benches fixture.spice]] \
-        [spice_body [file join $root benches codes.spice]]
+        [session::body [file join $root benches fixture.spice]] \
+        [session::body [file join $root benches codes.spice]]
     lappend text ".param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=0"
     lappend text "vsup vdd_s 0 {vdd}" "vcal d_cal 0 0" \
         "vrst d_wta_rst 0 dc 0 pwl(0 0 1 0)" \
@@ -131,59 +118,12 @@ proc netlist {copies} {
 # the ideal input, ibias and iref current sources drive nodes that only off
 # devices hold, and v_i, v_c and the mirror gates swing to hundreds of volts.
 # noopiter skips those 100 futile iterations and goes straight to the gmin
-# stepping that finds every point, and KLU nearly halves an iteration.
-proc session_open {name copies} {
-    global dir spice
-    set deck [file join $dir $name.sp]
-    set handle [open $deck w]
-    puts $handle [netlist $copies]
-    puts $handle ".end"
-    close $handle
-    set spice [open "|sh -c [list "cd '$dir' && exec ngspice -p $name.sp"] 2>@1" r+]
-    fconfigure $spice -buffering line
-    spice_do "set num_threads=1\nset wr_singlescale\nset wr_vecnames\noption numdgt=12\noption klu\noption noopiter"
-}
-
-set marker 0
-proc spice_do {commands} {
-    global spice marker
-    incr marker
-    puts $spice $commands
-    puts $spice "echo session_mark_$marker"
-    flush $spice
-    set lines {}
-    while {1} {
-        if {[gets $spice line] < 0} {
-            error "ngspice ended before answering: [join [lrange $lines end-5 end] { / }]"
-        }
-        if {$line eq "session_mark_$marker"} {
-            break
-        }
-        if {[regexp -nocase {error|no convergence|singular|stepping failed|transient op} $line]} {
-            error "ngspice reported: $line"
-        }
-        lappend lines $line
-    }
-    return $lines
-}
-
-proc spice_value {lines name} {
-    foreach line $lines {
-        if {[regexp "^\\s*[regsub -all {[().\[\]]} $name {\\&}]\\s*=\\s*(\\S+)\\s*$" $line -> value]} {
-            if {![string is double -strict $value]} {
-                error "ngspice gave $name as $value"
-            }
-            return $value
-        }
-    }
-    error "ngspice printed no $name"
-}
-
-proc session_close {} {
-    global spice
-    puts $spice quit
-    flush $spice
-    catch {close $spice}
+# stepping that finds every point, and KLU nearly halves an iteration. A
+# gmin factor of 4 in place of 10 took 12 to 21% fewer iterations.
+proc session_start {name copies} {
+    global dir
+    session::open $dir $name [netlist $copies]
+    session::run "set wr_singlescale\nset wr_vecnames\noption numdgt=12\noption klu\noption noopiter\noption gminfactor=4"
 }
 
 proc set_code {cell code} {
@@ -192,11 +132,11 @@ proc set_code {cell code} {
     foreach bit {0 1 2 3} {
         lappend commands "alter vcode${cell}_$bit dc = [expr {($code >> $bit & 1) * $vdd}]"
     }
-    spice_do [join $commands \n]
+    session::run [join $commands \n]
 }
 
 proc set_inputs {value} {
-    spice_do [join [lmap cell {0 1 2 3 4 5 6 7} {format "alter iin%d dc = %.12g" $cell $value}] \n]
+    session::run [join [lmap cell {0 1 2 3 4 5 6 7} {format "alter iin%d dc = %.12g" $cell $value}] \n]
 }
 
 # current from v_i into a trim dac
@@ -204,47 +144,86 @@ proc dac_current {cell} {
     return "i(v.xdut.vdac$cell)"
 }
 
-# One operating point with the swept input at x: whether the flag of cell
-# is past its switch, and the logit of the cell's share of the tail, from
-# the v_i of every cell through their m2 in weak inversion. The logit runs
-# nearly straight through the switch, where the flag steps, and crosses the
-# threshold's logit there.
-proc switch_probe {cell swept direction x} {
-    global level probes slope thermal threshold_logit
+# real and imaginary parts of a printed ac value
+proc complex_value {lines name} {
+    set pattern "^\\s*[regsub -all {[().\[\]]} $name {\\&}]\\s*=\\s*(\\S+),(\\S+)\\s*$"
+    foreach line $lines {
+        if {[regexp $pattern $line -> real imaginary]} {
+            if {![string is double -strict $real] || ![string is double -strict $imaginary]} {
+                error "ngspice gave $name as $real,$imaginary"
+            }
+            return [list $real $imaginary]
+        }
+    }
+    error "ngspice printed no complex $name"
+}
+
+# One operating point with in$swept at x: every flag and v_i. With the ac
+# sources of a cell set, the op is that of an ac analysis, which also
+# gives the small-signal response of v_c.
+proc network_state {swept x {ac 0}} {
+    global level probes
     incr probes
-    set names [lmap other {0 1 2 3 4 5 6 7} {format v(xdut.v_i%d) $other}]
-    set lines [spice_do [format "alter iin%d dc = %.12g\nop\nprint v(flag%d) %s" $swept $x $cell [join $names { }]]]
-    set high [expr {[spice_value $lines v(flag$cell)] > $level}]
-    set drives [lmap name $names {expr {$slope * [spice_value $lines $name] / $thermal}}]
+    set flags [lmap cell {0 1 2 3 4 5 6 7} {format v(flag%d) $cell}]
+    set names [lmap cell {0 1 2 3 4 5 6 7} {format v(xdut.v_i%d) $cell}]
+    set commands [list [format "alter iin%d dc = %.12g" $swept $x]]
+    if {$ac} {
+        lappend commands "ac lin 1 1 1" "print [core_net v_c]" "setplot previous"
+    } else {
+        lappend commands op
+    }
+    lappend commands "print [join $flags { }] [join $names { }]"
+    set lines [session::run [join $commands \n]]
+    set state [dict create \
+        flags [lmap name $flags {expr {[session::value $lines $name] > $level}}] \
+        levels [lmap name $names {session::value $lines $name}]]
+    if {$ac} {
+        dict set state response [complex_value $lines [core_net v_c]]
+    }
+    return $state
+}
+
+# Whether the flag of cell is past its switch, and the logit of the cell's
+# share of the tail, from the v_i of every cell through their m2 in weak
+# inversion. The logit runs nearly straight through the switch, where the
+# flag steps, and crosses the threshold's logit there, give or take the
+# comparator's own offset, which each search of the cell learns.
+proc switch_value {state cell direction} {
+    global slope thermal threshold_logit logit_offset
+    set drives [lmap value [dict get $state levels] {expr {$slope * $value / $thermal}}]
     set own [lindex $drives $cell]
     set top [tcl::mathfunc::max {*}[lreplace $drives $cell $cell]]
     set rest 0.0
     foreach other [lreplace $drives $cell $cell] {
         set rest [expr {$rest + exp($other - $top)}]
     }
-    set logit [expr {$own - $top - log($rest) - $threshold_logit}]
+    set logit [expr {$own - $top - log($rest) - $threshold_logit - $logit_offset($cell)}]
+    set high [lindex [dict get $state flags] $cell]
     if {$direction eq "rise"} {
         return [list $high $logit]
     }
     return [list [expr {!$high}] [expr {-$logit}]]
 }
 
-# Switch point of cell as in$swept moves from x0: secant steps on
-# the share's logit, each held inside the bracket of flagged and unflagged
-# points and clear of its ends by half the tolerance, so that a good
-# estimate closes the bracket from both sides. Where the comparator's own
-# offset puts the flag's switch past the logit root, the steps past the
-# root double until the bracket has both ends.
-proc switch_point {cell swept direction x0} {
-    global tolerance secant_reach secant_points nominal logit_slope
+# Switch point of cell as in$swept moves from x0, where the network may
+# already be in state, with the state at its past end in switch_state:
+# secant steps on the share's logit, held inside the bracket of flagged and
+# unflagged points.
+proc switch_point {cell swept direction x0 {state {}} {ac 0}} {
+    global tolerance secant_reach secant_points nominal logit_slope logit_offset switch_state
     set low -Inf
     set high Inf
-    set push [expr {$tolerance / 2.0}]
     set points {}
     set x $x0
     for {set count 1} {$count <= $secant_points} {incr count} {
-        lassign [switch_probe $cell $swept $direction $x] past value
+        if {$count > 1 || $state eq ""} {
+            set state [network_state $swept $x $ac]
+        }
+        lassign [switch_value $state $cell $direction] past value
         if {$past} {
+            if {$x < $high} {
+                set switch_state $state
+            }
             set high [expr {min($high, $x)}]
         } else {
             set low [expr {max($low, $x)}]
@@ -255,7 +234,15 @@ proc switch_point {cell swept direction x0} {
             if {$x != $xa && ($value - $va) / ($x - $xa) > 0} {
                 set logit_slope [expr {($value - $va) / ($x - $xa)}]
             }
-            spice_do "alter iin$swept dc = $nominal"
+            set ends {}
+            foreach point $points {
+                if {[lindex $point 0] == $low || [lindex $point 0] == $high} {
+                    lappend ends [lindex $point 1]
+                }
+            }
+            set at_switch [expr {[tcl::mathop::+ {*}$ends] / [llength $ends]}]
+            set logit_offset($cell) [expr {$logit_offset($cell) + ($direction eq "rise" ? 1 : -1) * $at_switch}]
+            session::run "alter iin$swept dc = $nominal"
             return [expr {($low + $high) / 2.0}]
         }
         if {$count == 1} {
@@ -265,21 +252,25 @@ proc switch_point {cell swept direction x0} {
         lassign [lindex $points end-1] xa va
         lassign [lindex $points end] xb vb
         if {$va != $vb} {
-            set next [expr {$xb - $vb * ($xb - $xa) / ($vb - $va)}]
+            set root [expr {$xb - $vb * ($xb - $xa) / ($vb - $va)}]
         } else {
-            set next [expr {$past ? $xb - $secant_reach : $xb + $secant_reach}]
+            set root [expr {$past ? -Inf : Inf}]
+        }
+
+        # Where the flag disagrees with the logit's sign, the comparator's
+        # offset puts the switch past the logit root, and the next step is
+        # just short of the tolerance. So is it where the root lies that close.
+        if {$past} {
+            set reach [expr {$high - 0.95 * $tolerance}]
+            set next [expr {$value < 0 || $root > $reach ? $reach : $root}]
+        } else {
+            set reach [expr {$low + 0.95 * $tolerance}]
+            set next [expr {$value > 0 || $root < $reach ? $reach : $root}]
         }
         set next [expr {min(max($next, $xb - $secant_reach), $xb + $secant_reach)}]
         if {$low > -Inf && $high < Inf} {
             set margin [expr {min($tolerance / 2.0, ($high - $low) / 4.0)}]
             set next [expr {min(max($next, $low + $margin), $high - $margin)}]
-        } elseif {$high == Inf && $next < $low + $push} {
-            # the logit root lies short of the flag's switch: step past it
-            set next [expr {$low + $push}]
-            set push [expr {2.0 * $push}]
-        } elseif {$low == -Inf && $next > $high - $push} {
-            set next [expr {$high - $push}]
-            set push [expr {2.0 * $push}]
         }
         set x $next
     }
@@ -313,40 +304,40 @@ proc pin_loads {} {
 }
 
 # step 2: the reference sink copies, drains at the mirror diode level
-session_open sinks 1
+session_start sinks 1
 set gates [mirror_gates]
 set loads [pin_loads]
-set lines [spice_do "op\nprint [join $gates { }] [join $loads { }]"]
-set gate_normal [lmap name $gates {spice_value $lines $name}]
-set diode_normal [lmap name $loads {expr {$nominal + [spice_value $lines $name]}}]
-set lines [spice_do "let vdiode = [lindex $gates 0]\nalter vhold dc = \$&vdiode\nop\nprint [join [lmap cell {0 1 2 3 4 5 6 7} {format i(vsink%d) $cell}] { }]"]
+set lines [session::run "op\nprint [join $gates { }] [join $loads { }]"]
+set gate_normal [lmap name $gates {session::value $lines $name}]
+set diode_normal [lmap name $loads {expr {$nominal + [session::value $lines $name]}}]
+set lines [session::run "let vdiode = [lindex $gates 0]\nalter vhold dc = \$&vdiode\nop\nprint [join [lmap cell {0 1 2 3 4 5 6 7} {format i(vsink%d) $cell}] { }]"]
 set sinks {}
 for {set cell 0} {$cell < 8} {incr cell} {
-    lappend sinks [percent [spice_value $lines i(vsink$cell)]]
+    lappend sinks [percent [session::value $lines i(vsink$cell)]]
 }
 set sink_pp [expr {[tcl::mathfunc::max {*}$sinks] - [tcl::mathfunc::min {*}$sinks]}]
-session_close
+session::close
 
 # Only the probed nodes are kept, which saves a quarter of the time of an op.
-session_open session 0
+session_start session 0
 set flags [lmap cell {0 1 2 3 4 5 6 7} {format v(flag%d) $cell}]
-spice_do "save [join $flags { }] [join $gates { }] [core_net v_c] v(wta_rst) [join [lmap cell {0 1 2 3 4 5 6 7} {format {v(xdut.v_i%d) %s} $cell [dac_current $cell]}] { }]"
+session::run "save [join $flags { }] [join $gates { }] [core_net v_c] v(wta_rst) [join [lmap cell {0 1 2 3 4 5 6 7} {format {v(xdut.v_i%d) %s} $cell [dac_current $cell]}] { }]"
 
 # calibration level: the diode current on the reference sink, from the
 # diode's gate voltage, against the normal-mode diode current
 set_inputs [expr {$nominal * $level_low}]
-set lines [spice_do "op\nprint [join $gates { }] [join $loads { }]"]
-set gate_low [lmap name $gates {spice_value $lines $name}]
-set diode_low [lmap name $loads {expr {$nominal * $level_low + [spice_value $lines $name]}}]
+set lines [session::run "op\nprint [join $gates { }] [join $loads { }]"]
+set gate_low [lmap name $gates {session::value $lines $name}]
+set diode_low [lmap name $loads {expr {$nominal * $level_low + [session::value $lines $name]}}]
 set_inputs $nominal
-set lines [spice_do "alter vcal dc = $vdd\nop\nprint [join $gates { }]\nalter vcal dc = 0"]
+set lines [session::run "alter vcal dc = $vdd\nop\nprint [join $gates { }]\nalter vcal dc = 0"]
 set cal_levels {}
 foreach name $gates high $gate_normal low $gate_low current_high $diode_normal current_low $diode_low {
     if {$high == $low} {
         error "mirror gate $name does not move with the diode current"
     }
     # weak inversion: the log of the current is linear in the gate voltage
-    set fraction [expr {([spice_value $lines $name] - $high) / ($low - $high)}]
+    set fraction [expr {([session::value $lines $name] - $high) / ($low - $high)}]
     set current [expr {exp(log($current_high) + $fraction * (log($current_low) - log($current_high)))}]
     lappend cal_levels [expr {$current / $current_high}]
 }
@@ -354,7 +345,7 @@ set cal_level [expr {[tcl::mathop::+ {*}$cal_levels] / 8.0}]
 
 # the flags' fall after wta_rst rises, in calibration mode
 set reset_wave [file join $dir reset.txt]
-spice_do [join [list \
+session::run [join [list \
     "alter vcal dc = $vdd" \
     "alter @vrst\[pwl\] = \[ 0 0 $reset_time 0 [expr {$reset_time + 1e-9}] $vdd \]" \
     "tran 0.2u $reset_stop" \
@@ -387,70 +378,66 @@ if {$fall_delay eq ""} {
     error "no flag is high before wta_rst rises"
 }
 
-# step 1: offsets at code 0
+# step 1: offsets at code 0, every search from the one operating point
+# with all inputs at 20 nA. The searches' ops are those of ac analyses, and
+# each cell's input mirror gain is read at its switch as the ratio of two
+# small-signal responses of v_c: to an ac current drawn from the pin, and
+# to one drawn from v_i at 90 degrees.
+array set logit_offset {0 0 1 0 2 0 3 0 4 0 5 0 6 0 7 0}
+session::run "option keepopinfo"
+set balanced [network_state 0 $nominal]
 set raw {}
 set starts {}
+set gains {}
 for {set cell 0} {$cell < 8} {incr cell} {
-    set point [switch_point $cell $cell rise $nominal]
+    session::run "alter @iin$cell\[acmag\] = 1\nalter @i.xdut.igain$cell\[acmag\] = 1\nalter @i.xdut.igain$cell\[acphase\] = 90"
+    set point [switch_point $cell $cell rise $nominal $balanced 1]
+    if {![dict exists $switch_state response]} {
+        set switch_state [network_state $cell $point 1]
+        session::run "alter iin$cell dc = $nominal"
+    }
+    session::run "alter @iin$cell\[acmag\] = 0\nalter @i.xdut.igain$cell\[acmag\] = 0"
     if {abs([percent $point]) > $span * 100} {
         error [format "cell %d switches at %.2f%%, beyond the span of %.0f%%" $cell [percent $point] [expr {$span * 100}]]
     }
     lappend starts $point
     lappend raw [percent $point]
+
+    lassign [dict get $switch_state response] pin_response vi_response
+    if {$pin_response <= 0 || $vi_response >= 0} {
+        error "cell $cell: v_c responds with $pin_response to the pin and $vi_response to v_i"
+    }
+    lappend gains [expr {-$pin_response / $vi_response}]
 }
 
-# step 1, continued: dac weights. The dac current is read at its probe
-# with the cell winning at codes 15, 14, 13 and 11, and referred to the pin
-# by the mirror's gain: at code 0 the pin current that gives the same v_c,
-# so the same net current into v_i, lies one full-scale shift lower.
-set weights {}
-set gains {}
-for {set cell 0} {$cell < 8} {incr cell} {
-    set start [lindex $starts $cell]
-    set full_pin [expr {$start + 15 * $lsb_nominal + $full_scale_margin}]
-    spice_do "alter iin$cell dc = $full_pin"
-    set currents {}
-    foreach code {15 14 13 11} {
+# step 1, continued: dac weights. Every dac's pin is held at the balanced
+# winner's v_i while all cells take codes 15, 14, 13 and 11 together, and
+# each dac current is read at its probe and referred to the pin by the
+# cell's gain.
+set hold [tcl::mathfunc::max {*}[dict get $balanced levels]]
+session::run "alter v.xdut.vhold_level dc = $hold\nalter v.xdut.vhold_on dc = 1"
+set currents {}
+foreach code {15 14 13 11} {
+    for {set cell 0} {$cell < 8} {incr cell} {
         set_code $cell $code
-        set lines [spice_do "op\nprint v(flag$cell) [core_net v_c] [dac_current $cell]"]
-        if {[spice_value $lines v(flag$cell)] <= $level} {
-            error "cell $cell does not win at code $code with [format %.4g $full_pin] A"
-        }
-        if {$code == 15} {
-            set common [spice_value $lines [core_net v_c]]
-        }
-        lappend currents [spice_value $lines [dac_current $cell]]
     }
-    lassign $currents full
-    set dac_currents [lmap other [lrange $currents 1 end] {expr {$full - $other}}]
+    set lines [session::run "op\nprint [join [lmap cell {0 1 2 3 4 5 6 7} {dac_current $cell}] { }]"]
+    lappend currents [lmap cell {0 1 2 3 4 5 6 7} {session::value $lines [dac_current $cell]}]
+}
+for {set cell 0} {$cell < 8} {incr cell} {
+    set_code $cell 0
+}
+session::run "alter v.xdut.vhold_on dc = 0"
+
+set weights {}
+for {set cell 0} {$cell < 8} {incr cell} {
+    set full [lindex $currents 0 $cell]
+    set dac_currents [lmap column [lrange $currents 1 end] {expr {$full - [lindex $column $cell]}}]
     lappend dac_currents [expr {$full - [tcl::mathop::+ {*}$dac_currents]}]
     if {$full <= 0 || [tcl::mathfunc::min {*}$dac_currents] <= 0} {
         error "cell $cell: dac bits {$dac_currents} of a full scale of $full A"
     }
-
-    set_code $cell 0
-    set level_pins [list [expr {$full_pin - $full - $gain_step / 2}] [expr {$full_pin - $full + $gain_step / 2}]]
-    set file [file join $dir levels.txt]
-    file delete $file
-    spice_do [format "dc iin%d %.12g %.12g %.12g\nwrdata %s v(flag%d) %s\nalter iin%d dc = %.12g" \
-        $cell {*}$level_pins $gain_step $file $cell [core_net v_c] $cell $nominal]
-    set wave [wave::read $file]
-    set levels [wave::column $wave [core_net v_c]]
-    if {[llength $levels] != 2} {
-        error "cell $cell: the code 0 sweep gave [llength $levels] points, not 2"
-    }
-    foreach flag [wave::column $wave v(flag$cell)] pin $level_pins {
-        if {$flag <= $level} {
-            error "cell $cell does not win at code 0 with [format %.4g $pin] A"
-        }
-    }
-    lassign $levels first second
-    if {$second <= $first} {
-        error "cell $cell: v_c does not rise with the input ($first, $second V)"
-    }
-    set matched [expr {[lindex $level_pins 0] + ($common - $first) / ($second - $first) * $gain_step}]
-    set gain [expr {$full / ($full_pin - $matched)}]
-    lappend gains $gain
+    set gain [lindex $gains $cell]
     lappend weights [lmap current $dac_currents {expr {$current / $gain / $nominal * 100}}]
 }
 
@@ -481,31 +468,23 @@ cal::write_params $params $offsets $weights $sinks $cal_level [expr {$fall_delay
 set result [cal::run [list [file join $root model typical.params] $params] [file join $dir cal]]
 set codes [dict get $result codes]
 
-# step 4: trimmed switch points, around the strongest other cell's strength
-set strengths {}
+# step 4: trimmed switch points, every search from the one operating point
+# with all inputs at 20 nA
 for {set cell 0} {$cell < 8} {incr cell} {
     set_code $cell [lindex $codes $cell]
-    set strength [expr {-[lindex $offsets $cell]}]
-    foreach bit {0 1 2 3} {
-        if {[lindex $codes $cell] >> $bit & 1} {
-            set strength [expr {$strength - [lindex $weights $cell $bit]}]
-        }
-    }
-    lappend strengths $strength
 }
+set balanced [network_state 0 $nominal]
 set trimmed {}
 for {set cell 0} {$cell < 8} {incr cell} {
-    set others [lreplace $strengths $cell $cell]
-    set expected [expr {[tcl::mathfunc::max {*}$others] - [lindex $strengths $cell]}]
-    set guess [expr {$nominal * (1 + $expected / 100.0)}]
-    lappend trimmed [percent [switch_point $cell $cell rise $guess]]
+    lappend trimmed [percent [switch_point $cell $cell rise $nominal $balanced]]
 }
 
 # step 4, continued: a 4% lead on each cell in turn
-# The flags are sampled 2 us before the end of each 100 us window, more
-# than 60 us after the decisions, so a 4 us step limit is ample for them.
-spice_do "tran 1u [expr {8 * $placement}] 0 4u\nwrdata [file join $dir place.txt] [join $flags { }]"
-session_close
+# The flags are sampled 2 us before the end of each 60 us window. The last
+# flag edge came at most 30 us into a window at tt, ss_cold and ff_hot, and
+# a 4 us step limit is ample for the quiet rest.
+session::run "tran 1u [expr {8 * $placement}] 0 4u\nwrdata [file join $dir place.txt] [join $flags { }]"
+session::close
 
 set wave [wave::read [file join $dir place.txt]]
 set time [wave::column $wave time]
