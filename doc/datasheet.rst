@@ -430,7 +430,7 @@ Full transistor calibration
 ``make calibration`` runs jerwin_cal in ngspice through d_cosim against the
 whole transistor circuit at typical until done, once with nominal devices
 and once for each of mismatch samples 1 and 2 of the resolution bench, and
-then finds each trimmed cell's switch point by bisection. signoff runs no
+then finds each trimmed cell's switch point by bisection on operating points. signoff runs no
 single mismatch sample, so the record takes two. The figures below come
 from one run of the record on the drawn blocks of commit af83eb3. With
 nominal devices all eight cells tie, every decision first comes out

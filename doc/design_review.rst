@@ -277,10 +277,12 @@ covers it.
        drawn blocks, the macro and the mode add benches.
      - serious
      - The resolution searches are secant steps on the logit of the cell's
-       share, the DAC bits are read at a probe on v_i, the placement
-       transient takes a 4 us step limit, and the ripple bench starts from
-       its operating point with a 5 us reference. No row, sample or corner
-       was dropped.
+       share from shared operating points, the DAC bits of all cells are
+       read in four operating points with every DAC held at the winner's
+       v_i, the mirror gains come from the searches' ac analyses, the
+       placement transient takes 60 us windows with a 4 us step limit, and
+       the ripple bench starts from its operating point with a 5 us
+       reference. No row, sample or corner was dropped.
      - .ci/run prints its CPU-minutes; side-by-side runs of the resolution
        and ripple benches against the signed-off commit (README, CI time).
    * - 27

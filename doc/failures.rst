@@ -278,3 +278,17 @@ the reference stack's ties reached vss only through the substrate, which
 LVS reads as an open, and its gate spine first ended at the wrong end of
 the stack. Both are now joined in metal.
 
+
+Sweep points as costly as cold operating points
+-----------------------------------------------
+
+A dc sweep in the resolution bench's session, over eleven points of a
+source that no device sees, took 1518 Newton iterations, about as many a
+point as one cold operating point (138). Newton iteration on this netlist
+does not converge from the previous point, and each point falls back to
+gmin stepping, so a sweep saves nothing over separate operating points.
+The resolution bench now saves operating points instead: the eight
+searches of a step start from one shared point, the bits of all eight DACs
+come from four points with every DAC held at the winner's v_i, and the
+mirror gains come from the ac analyses that serve as the offset searches'
+points.

@@ -210,13 +210,20 @@ cal falls, and a holder with hysteresis against a weaker challenger.
 The resolution bench is a Tcl command bench that drives ngspice sessions for
 one mismatch sample. It finds each cell's switch points by secant steps on
 operating points, on the logit of the cell's share of the tail computed
-from every v_i, until a flagged and an unflagged point lie within 20 pA. It
-reads the DAC current at a 0 V probe on each DAC's v_i pin with the cell
-winning at codes 15, 14, 13 and 11, refers it to the pin through the mirror
-gain of the same run, takes the reference sink errors from bench copies of
-the sink, and measures
-the ratio of the calibration level to the operating level, the two-flag
-band and the delay of the flags after wta_rst. jerwin_cal then runs in
+from every v_i, until a flagged and an unflagged point lie within 20 pA.
+The eight searches of a step start from one shared operating point with
+every input at 20 nA, and each cell's comparator offset, learned in its
+first search, moves the logit's target in the later ones. The DAC current
+is read at a 0 V probe on each DAC's v_i pin, with a bench source behind
+the probe holding every DAC's pin at the winner's v_i, so that four
+operating points (all cells at codes 15, 14, 13 and 11) give every bit.
+The input mirror's gain, which refers those currents to the pin, is the
+ratio of the small-signal responses of v_c to an ac current drawn from the
+pin and to one drawn from v_i, read in the ac analyses that serve as the
+operating points of the offset searches. The bench also takes the
+reference sink errors from bench copies of the sink, and measures the
+ratio of the calibration level to the operating level, the two-flag band
+and the delay of the flags after wta_rst. jerwin_cal then runs in
 Icarus around the real-number model of the network (model/) to give the
 codes, and the bench measures the trimmed switch points and eight
 placements of a 4% lead. The model bench fits the model's parameters from
