@@ -30,9 +30,12 @@ set level_low 0.9
 set lead 0.04
 set placement 60e-6
 
-# network reset in calibration mode, for the model's flag fall delay
+# network reset in calibration mode, for the model's flag fall delay: the
+# flags fell 2.6 to 3.5 us after the reset over the 30 runs of the signoff
+# run of 5ffcfba, so 10 us after it leave room for about three times that,
+# and a flag that has not fallen by then fails the run
 set reset_time 2e-6
-set reset_stop 22e-6
+set reset_stop 12e-6
 
 # The top with a 0 V probe between each v_i and its trim dac. A drawn dac
 # renumbers its devices, so its current is read at its pin and not at its
