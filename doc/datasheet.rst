@@ -18,7 +18,7 @@ the controller jerwin_cal, which is delivered as synthesisable
 SystemVerilog (rtl/jerwin_cal.sv) and runs on a 5 kHz clock.
 
 Unless a figure says otherwise, it comes from the signoff run of ``make
-test`` in a clean clone of commit af83eb3, with the WTA core, the trim
+test`` in a clean clone of commit bb0daac, with the WTA core, the trim
 DACs, the comparators and the bias generator each drawn and extracted
 (capacitance only). The wires between the blocks are not drawn yet. Such
 figures are marked as extracted. Figures marked as model come from the
@@ -201,13 +201,13 @@ corner where the row has samples.
      - 0
      - extracted
    * - lead needed after trim
-     - 1.41 to 2.51%
-     - 2.53% (ff_hot)
+     - 1.43 to 2.48%
+     - 2.49% (ff_hot)
      - 4%
      - extracted
    * - lead needed untrimmed
-     - 6.66 to 10.19%
-     - 11.13% (ss_cold)
+     - 6.70 to 10.19%
+     - 11.16% (ss_cold)
      - 10%, stretch
      - extracted
    * - input-referred noise of a decision, sigma
@@ -242,16 +242,16 @@ corner where the row has samples.
      - extracted
    * - calibration clocks
      - 19 to 33
-     - 36 (ss_cold)
+     - 37 (ss_cold)
      - 160
      - model
    * - residual spread after calibration
-     - 1.41 to 2.61%
-     - 2.61% (tt)
+     - 1.38 to 2.65%
+     - 2.65% (tt)
      - 3%
      - model
    * - mean LSB at the pin, per sample
-     - 1.90 to 2.05%
+     - 1.89 to 2.05%
      - 1.85 to 2.05%
      -
      - extracted
@@ -460,9 +460,9 @@ sets.
      - 2.43%
 
 For the same samples the model in the resolution bench (tt samples 1 and 2
-of the signoff run of commit af83eb3) gives the codes 1 1 2 4 2 1 2 4 in 21
-clocks and 2 4 6 1 4 4 3 3 in 30 clocks, and largest trimmed leads of 1.72%
-and 1.41%. The model thus raises one cell of sample 1 and four cells of
+of the signoff run of commit bb0daac) gives the codes 1 1 2 4 2 1 2 4 in 21
+clocks and 2 4 6 1 4 4 3 3 in 31 clocks, and largest trimmed leads of 1.75%
+and 1.43%. The model thus raises one cell of sample 1 and four cells of
 sample 2 by one LSB more than the transistors do. Both calibrations stay
 well inside the resolution row, but the model's codes no longer match the
 transistors' exactly, as they did with the 10 nA tail. The function bench
@@ -482,7 +482,7 @@ resolution row holds under 4%.
 .. image:: offsets_trim.png
 
 The plot shows every cell of the ten samples at each corner, from the
-resolution runs of the signoff run of commit af83eb3 (extracted, codes
+resolution runs of the signoff run of commit bb0daac (extracted, codes
 from the model). The table gives their ranges.
 
 .. list-table::
@@ -493,16 +493,16 @@ from the model). The table gives their ranges.
      - trimmed
      - codes
    * - tt
-     - -3.38 to 10.19%
-     - -0.75 to 2.51%
+     - -3.41 to 10.19%
+     - -0.76 to 2.48%
      - 1 to 6
    * - ss_cold
-     - -3.72 to 11.13%
-     - -0.27 to 2.15%
+     - -3.75 to 11.16%
+     - -0.23 to 2.17%
      - 1 to 6
    * - ff_hot
-     - -2.92 to 9.01%
-     - -0.36 to 2.53%
+     - -2.92 to 8.99%
+     - -0.38 to 2.49%
      - 1 to 5
 
 Hysteresis against the holder's level
@@ -533,7 +533,7 @@ orders of the bench, which agree within 0.5%.
 
 .. image:: hysteresis_loop.png
 
-The hysteresis loop at tt (extracted, the signoff run of commit af83eb3):
+The hysteresis loop at tt (extracted, the signoff run of commit bb0daac):
 the flags of cell 2 and cell 5 against the lead of in5 over in2. The
 branch on the right is cell 2 holding while in5 rises, the branch on the
 left cell 5 holding while in2 rises.
@@ -554,7 +554,7 @@ model takes the measured ratio from each sample's resolution run.
 Dynamics
 --------
 
-The plots of this section come from the signoff run of commit af83eb3
+The plots of this section come from the signoff run of commit bb0daac
 (extracted).
 
 .. image:: selection_transient.png
@@ -571,8 +571,12 @@ Winner loop response: v_c against the winning input current at 20 and
 40 nA at the three corners, the other inputs dark and hysteresis off,
 normalised to its low-frequency value. No curve rises above its
 low-frequency level. The resonance near 1 MHz stays 1.5 dB or more below
-it, and a 2% step of the winning input overshoots v_c by at most 0.5%
-(40 nA, others dark).
+it, and a 2% step of the winning input overshoots v_c by 0.45 to 0.53% of
+the step at 40 nA with the others dark (ss_cold the most), and not at all
+with the others 2% below or at 20 nA. The step runs in 50 ns time steps;
+with 20 ns steps (the signoff run of commit 5ffcfba) the same step gave
+0.45% at tt against 0.52% here, so about 0.07% of the step is the time
+step's.
 
 .. image:: ripple_current.png
 
@@ -607,7 +611,7 @@ constants and thresholds while it measures each sample's offsets, DAC
 weights, sink errors, calibration level, band and flag fall.
 
 The parameters fitted at tt in the signoff run of ``make test`` in a clean
-clone of commit af83eb3 are these.
+clone of commit bb0daac are these.
 
 .. list-table::
    :header-rows: 1
@@ -674,7 +678,7 @@ Layout
 Each block is drawn by its own Magic script (layout/) from the kit's
 device generators and signed off alone: DRC clean, LVS matching, and one
 row on a bench of the block with a real neighbour. The figures come from
-the signoff runs of the same clean clone of commit af83eb3.
+the signoff runs of the same clean clone of commit bb0daac.
 
 .. list-table::
    :header-rows: 1

@@ -280,9 +280,16 @@ covers it.
        share from shared operating points, the DAC bits of all cells are
        read in four operating points with every DAC held at the winner's
        v_i, the mirror gains come from the searches' ac analyses, the
-       placement transient takes 60 us windows with a 4 us step limit, and
-       the ripple bench starts from its operating point with a 5 us
-       reference. No row, sample or corner was dropped.
+       placement transient takes 60 us windows with a 4 us step limit, the
+       reset transient 12 us, and the ripple bench starts from its
+       operating point with a 5 us reference. The whole-circuit transient
+       decks use KLU, the core's selection transient 100 ns steps and the
+       stability step 50 ns steps. No row, sample or corner was dropped.
+       The CI of bb0daac took 84.0 CPU-minutes against 141.5 for 193c83e
+       on one machine (59%), 14 minutes on 8 cores. A resolution run still
+       takes 48% of the signed-off one against the 40% planned, which
+       stands in signoff/pending (resolution_run_time) with its three
+       recorded attempts.
      - .ci/run prints its CPU-minutes; side-by-side runs of the resolution
        and ripple benches against the signed-off commit (README, CI time).
    * - 27

@@ -292,3 +292,17 @@ searches of a step start from one shared point, the bits of all eight DACs
 come from four points with every DAC held at the winner's v_i, and the
 mirror gains come from the ac analyses that serve as the offset searches'
 points.
+
+A third try swept a short window of the challenger's current instead of
+searching: 21 points 20 pA apart, centred where the share's logit put the
+switch. The switch points came out within the bench's tolerance, but tt
+sample 1 took 233 s against 42 s for the shared-point searches, since
+every one of the 357 points of its 17 windows falls back to gmin stepping
+as above. Nodesets written from a converged point did not help either:
+KLU rejects a nodeset on some of the netlist's internal nodes, and with the
+core's nodes alone Newton iteration took 23 to 34 iterations at about 25 ms
+each, more time than gmin stepping from cold. The bench keeps the shared
+operating points; side by side at tt a run takes 48% of a 193c83e run on
+this machine (63% in one pair before the machine was restarted), against
+the 40% that the architecture's CI budget asks for, and the limit stays
+open in signoff/pending.

@@ -28,7 +28,7 @@ assembles them is not drawn yet.
 ## Results
 
 Every figure comes from the `signoff run` of `make test` in a clean clone of
-commit af83eb3 (`bash .ci/run` with an empty HOME). The WTA core, the trim
+commit bb0daac (`bash .ci/run` with an empty HOME). The WTA core, the trim
 DACs, the comparators and the bias generator are each drawn and extracted
 (capacitance only), and the table marks this source as extracted. The wires
 between the blocks are not drawn yet. Typical is tt at 1.8 V and 27 C. The
@@ -43,12 +43,12 @@ signoff/bias_gen.toml all end in SIGNOFF PASS.
 |---|---|---|---|---|---|
 | function errors, typical and every corner | 0 | 0 | 0 | extracted, logic in d_cosim | met |
 | wrong flags, 4% lead after trim | 0 | 0 (10 samples) | 0 | extracted | met |
-| lead needed after trim | at most 4% | 1.41 to 2.51% | 2.53% (ff_hot) | extracted | met |
-| lead needed after trim, stretch | at most 2% | 1.41 to 2.51% | 2.53% | extracted | missed, stretch |
-| lead needed untrimmed, stretch | at most 10% | 6.66 to 10.19% | 11.13% (ss_cold) | extracted | missed, stretch |
+| lead needed after trim | at most 4% | 1.43 to 2.48% | 2.49% (ff_hot) | extracted | met |
+| lead needed after trim, stretch | at most 2% | 1.43 to 2.48% | 2.49% | extracted | missed, stretch |
+| lead needed untrimmed, stretch | at most 10% | 6.70 to 10.19% | 11.16% (ss_cold) | extracted | missed, stretch |
 | input-referred noise of a decision, sigma | at most 0.5% | 0.18% | 0.18% (tt, ff_hot) | extracted, estimate from .noise | met |
-| calibration clocks | at most 160 | 19 to 33 | 36 (ss_cold) | model | met |
-| residual spread after calibration | at most 3% | 1.41 to 2.61% | 2.61% (tt) | model | met |
+| calibration clocks | at most 160 | 19 to 33 | 37 (ss_cold) | model | met |
+| residual spread after calibration | at most 3% | 1.38 to 2.65% | 2.65% (tt) | model | met |
 | calibration handover, one LSB raise | 0 errors | 0 | 0 | extracted | met |
 | hysteresis, challenger lead to yield | 10 to 40% | 27.0 to 27.1% | 26.6 to 27.6% | extracted | met |
 | selection time, 20 and 30 nA swapped | at most 20 us | 10.1 us | 10.6 us (ss_cold) | extracted | met |
@@ -79,33 +79,41 @@ The two missed stretch rows stand in signoff/pending with their best
 figures. The smaller M1 that damps the lone winner's loop widens the
 untrimmed offsets, well inside the trim range.
 
-.ci/run prints its own CPU time. On this machine's 8 cores the CI run of
-af83eb3 took 34 minutes and 215.7 CPU-minutes (user and system), and a
-clean-clone run of the signed-off commit 193c83e took 45 minutes and 255.2
-CPU-minutes, while other simulations used two to four of the cores for part
-of it. That is 85% of the signed-off commit against a budget of two thirds,
-so the budget stands in signoff/pending. The spans of the run folders give
-each bench's share.
+.ci/run prints its own CPU time. On this machine's 8 cores, run one after
+the other on a quiet machine from clean clones with an empty HOME, the CI
+of bb0daac took 14 minutes and 84.0 CPU-minutes (user and system), and the
+CI of the signed-off commit 193c83e took 20 minutes and 141.5
+CPU-minutes. That is 59% of the signed-off commit, within the budget of two
+thirds and of 35 minutes on 8 cores; the ratio moves with the machine, so
+it holds for this one. The spans of the run folders, in minutes, give each
+bench's share; they are wall times of runs that share the cores, so a
+bench's span grows with what runs beside it.
 
-| bench | runs | CPU-minutes, af83eb3 | CPU-minutes, 193c83e |
+| bench | runs | span, bb0daac | span, 193c83e |
 |---|---|---|---|
-| resolution | 30 | 113.4 | 164.5 |
-| ripple | 12 | 29.3 | 67.6 |
-| function | 3 | 15.2 | 18.6 |
-| stability | 12 (6 before) | 11.3 | 7.0 |
-| core (wta_core.toml) | 3 | 10.7 | 11.7 |
-| startup | 3 | 4.9 | 5.1 |
-| hysteresis | 3 | 4.6 | 5.2 |
-| selection | 3 | 4.0 | 4.9 |
-| handover | 3 | 3.8 | 3.6 |
-| model | 1 | 3.1 | 3.6 |
-| flow | 1 | 3.0 wall, on two cores | 4.5 wall |
-| noise | 3 | 0.6 | |
-| supply | 1 | 0.6 | 0.6 |
-| bias generator, DAC, comparator alone | 12 | 0.7 | |
+| resolution | 30 | 35.8 | 74.1 |
+| ripple | 12 | 16.0 | 31.7 |
+| function | 3 | 9.3 | 11.8 |
+| stability | 12 (6 in 193c83e) | 4.1 | 2.6 |
+| selection | 3 | 2.5 | 2.0 |
+| startup | 3 | 2.4 | 2.3 |
+| flow | 1 | 2.2 | 2.2 |
+| hysteresis | 3 | 2.1 | 2.4 |
+| model | 1 | 2.0 | 1.8 |
+| handover | 3 | 2.0 | 2.2 |
+| core (wta_core.toml) | 3 | 1.3 | 4.0 |
+| noise | 3 | 0.5 | |
+| supply | 1 | 0.3 | 0.3 |
+| bias generator, DAC, comparator alone | 12 | 0.4 | |
 | logic | 1 | 0.1 | 0.1 |
 
-The three planted faults of signoff/jerwin.toml took 200 s of wall time.
+Side by side on the same machine, each command timed as a whole process
+in turn, median of two pairs: the resolution bench at tt on samples 1 and
+2 takes 161 CPU-seconds against 337 for 193c83e (48%, where the
+architecture's CI budget asks for 40%, so that limit stands in
+signoff/pending), and one ripple run at tt, 10 MHz and 50 mV takes 147
+against 365 (40%, within its 60%). The three planted faults of
+signoff/jerwin.toml took 128 s of wall time.
 
 ## Use
 
