@@ -730,3 +730,12 @@ The bias generator: the master units interleaved with the units of every
 line point-symmetric about the DAC unit, dummies on every side, the line
 diodes above, the reference stack at the left and the bypass MIMs over the
 array.
+
+Verification time
+-----------------
+
+The whole sign-off of ``make test``, as .ci/run runs it in a clean clone
+with an empty HOME, took 14 minutes and 84.0 CPU-minutes (user and
+system, .ci/run's own figure) on a machine with 8 cores, for commit
+bb0daac. The figure moves with the machine; the README compares it with
+the signed-off commit 193c83e on the same machine.
