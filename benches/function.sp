@@ -46,10 +46,13 @@ option noopiter
 shell rm -f jerwin_cal.vvp
 shell iverilog -g2012 -o jerwin_cal.vvp $ROOT/benches/timescale.sv $ROOT/rtl/jerwin_cal.sv
 
-* at 1 us steps the flags and decisions match those at 0.25 us
+* at 1 us steps the flags and decisions match those at 0.25 us, and at 2 us
+* those at 1 us at all three corners (the same codes, clocks and logic events
+* in the same order, some logic inputs seen up to 0.3 us later), in about
+* two thirds of the time (110 against 161 CPU-seconds at tt)
 save v(flag0) v(flag1) v(flag2) v(flag3) v(flag4) v(flag5) v(flag6) v(flag7) v(since)
 stop when v(since) > 720u
-tran 1u 8m
+tran 2u 8m
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
