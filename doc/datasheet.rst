@@ -18,7 +18,7 @@ the controller jerwin_cal, which is delivered as synthesisable
 SystemVerilog (rtl/jerwin_cal.sv) and runs on a 5 kHz clock.
 
 Unless a figure says otherwise, it comes from the signoff run of ``make
-test`` in a clean clone of commit bb0daac, with the WTA core, the trim
+test`` in a clean clone of commit 387854b, with the WTA core, the trim
 DACs, the comparators and the bias generator each drawn and extracted
 (capacitance only). The wires between the blocks are not drawn yet. Such
 figures are marked as extracted. Figures marked as model come from the
@@ -460,7 +460,7 @@ sets.
      - 2.43%
 
 For the same samples the model in the resolution bench (tt samples 1 and 2
-of the signoff run of commit bb0daac) gives the codes 1 1 2 4 2 1 2 4 in 21
+of the signoff run of commit 387854b) gives the codes 1 1 2 4 2 1 2 4 in 21
 clocks and 2 4 6 1 4 4 3 3 in 31 clocks, and largest trimmed leads of 1.75%
 and 1.43%. The model thus raises one cell of sample 1 and four cells of
 sample 2 by one LSB more than the transistors do. Both calibrations stay
@@ -482,7 +482,7 @@ resolution row holds under 4%.
 .. image:: offsets_trim.png
 
 The plot shows every cell of the ten samples at each corner, from the
-resolution runs of the signoff run of commit bb0daac (extracted, codes
+resolution runs of the signoff run of commit 387854b (extracted, codes
 from the model). The table gives their ranges.
 
 .. list-table::
@@ -533,7 +533,7 @@ orders of the bench, which agree within 0.5%.
 
 .. image:: hysteresis_loop.png
 
-The hysteresis loop at tt (extracted, the signoff run of commit bb0daac):
+The hysteresis loop at tt (extracted, the signoff run of commit 387854b):
 the flags of cell 2 and cell 5 against the lead of in5 over in2. The
 branch on the right is cell 2 holding while in5 rises, the branch on the
 left cell 5 holding while in2 rises.
@@ -554,7 +554,7 @@ model takes the measured ratio from each sample's resolution run.
 Dynamics
 --------
 
-The plots of this section come from the signoff run of commit bb0daac
+The plots of this section come from the signoff run of commit 387854b
 (extracted).
 
 .. image:: selection_transient.png
@@ -611,7 +611,7 @@ constants and thresholds while it measures each sample's offsets, DAC
 weights, sink errors, calibration level, band and flag fall.
 
 The parameters fitted at tt in the signoff run of ``make test`` in a clean
-clone of commit bb0daac are these.
+clone of commit 387854b are these.
 
 .. list-table::
    :header-rows: 1
@@ -678,7 +678,7 @@ Layout
 Each block is drawn by its own Magic script (layout/) from the kit's
 device generators and signed off alone: DRC clean, LVS matching, and one
 row on a bench of the block with a real neighbour. The figures come from
-the signoff runs of the same clean clone of commit bb0daac.
+the signoff runs of the same clean clone of commit 387854b.
 
 .. list-table::
    :header-rows: 1
@@ -735,7 +735,7 @@ Verification time
 -----------------
 
 The whole sign-off of ``make test``, as .ci/run runs it in a clean clone
-with an empty HOME, took 14 minutes and 84.0 CPU-minutes (user and
+with an empty HOME, took 12 minutes and 75.1 CPU-minutes (user and
 system, .ci/run's own figure) on a machine with 8 cores, for commit
-bb0daac. The figure moves with the machine; the README compares it with
+387854b. The figure moves with the machine; the README compares it with
 the signed-off commit 193c83e on the same machine.

@@ -283,10 +283,11 @@ covers it.
        placement transient takes 60 us windows with a 4 us step limit, the
        reset transient 12 us, and the ripple bench starts from its
        operating point with a 5 us reference. The whole-circuit transient
-       decks use KLU, the core's selection transient 100 ns steps and the
-       stability step 50 ns steps. No row, sample or corner was dropped.
-       The CI of bb0daac took 84.0 CPU-minutes against 141.5 for 193c83e
-       on one machine (59%), 14 minutes on 8 cores. A resolution run still
+       decks use KLU, the core's selection transient 100 ns steps, the
+       stability step 50 ns steps and the function bench 2 us steps. No
+       row, sample or corner was dropped. The CI of 387854b took 75.1
+       CPU-minutes against 144.0 for 193c83e on one machine (52%), 12
+       minutes on 8 cores. A resolution run still
        takes 48% of the signed-off one against the 40% planned, which
        stands in signoff/pending (resolution_run_time) with its three
        recorded attempts.

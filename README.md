@@ -28,7 +28,7 @@ assembles them is not drawn yet.
 ## Results
 
 Every figure comes from the `signoff run` of `make test` in a clean clone of
-commit bb0daac (`bash .ci/run` with an empty HOME). The WTA core, the trim
+commit 387854b (`bash .ci/run` with an empty HOME). The WTA core, the trim
 DACs, the comparators and the bias generator are each drawn and extracted
 (capacitance only), and the table marks this source as extracted. The wires
 between the blocks are not drawn yet. Typical is tt at 1.8 V and 27 C. The
@@ -81,39 +81,43 @@ untrimmed offsets, well inside the trim range.
 
 .ci/run prints its own CPU time. On this machine's 8 cores, run one after
 the other on a quiet machine from clean clones with an empty HOME, the CI
-of bb0daac took 14 minutes and 84.0 CPU-minutes (user and system), and the
-CI of the signed-off commit 193c83e took 20 minutes and 141.5
-CPU-minutes. That is 59% of the signed-off commit, within the budget of two
-thirds and of 35 minutes on 8 cores; the ratio moves with the machine, so
-it holds for this one. The spans of the run folders, in minutes, give each
+of 387854b took 12 minutes and 75.1 CPU-minutes (user and system), and the
+CI of the signed-off commit 193c83e took 21 minutes and 144.0
+CPU-minutes: 52% of the signed-off commit, within the budget of two thirds
+and of 35 minutes on 8 cores. An earlier pair on the same machine gave
+84.0 CPU-minutes for bb0daac against 141.5 (59%), and a run of 661dee3,
+whose benches are those of bb0daac, gave 93.0, so one figure moves by
+about a tenth from run to run. The ratio moves with the machine, so it
+holds for this one. The spans of the run folders, in minutes, give each
 bench's share; they are wall times of runs that share the cores, so a
 bench's span grows with what runs beside it.
 
-| bench | runs | span, bb0daac | span, 193c83e |
+| bench | runs | span, 387854b | span, 193c83e |
 |---|---|---|---|
-| resolution | 30 | 35.8 | 74.1 |
-| ripple | 12 | 16.0 | 31.7 |
-| function | 3 | 9.3 | 11.8 |
-| stability | 12 (6 in 193c83e) | 4.1 | 2.6 |
-| selection | 3 | 2.5 | 2.0 |
-| startup | 3 | 2.4 | 2.3 |
-| flow | 1 | 2.2 | 2.2 |
-| hysteresis | 3 | 2.1 | 2.4 |
-| model | 1 | 2.0 | 1.8 |
-| handover | 3 | 2.0 | 2.2 |
-| core (wta_core.toml) | 3 | 1.3 | 4.0 |
+| resolution | 30 | 34.7 | 70.5 |
+| ripple | 12 | 12.8 | 37.0 |
+| function | 3 | 7.1 | 9.1 |
+| stability | 12 (6 in 193c83e) | 2.2 | 3.1 |
+| startup | 3 | 2.0 | 3.4 |
+| flow | 1 | 2.0 | 2.2 |
+| hysteresis | 3 | 1.8 | 2.5 |
+| model | 1 | 1.7 | 1.9 |
+| handover | 3 | 1.6 | 2.0 |
+| selection | 3 | 1.4 | 2.6 |
+| core (wta_core.toml) | 3 | 1.0 | 5.0 |
 | noise | 3 | 0.5 | |
-| supply | 1 | 0.3 | 0.3 |
+| supply | 1 | 0.3 | 0.5 |
 | bias generator, DAC, comparator alone | 12 | 0.4 | |
 | logic | 1 | 0.1 | 0.1 |
 
 Side by side on the same machine, each command timed as a whole process
-in turn, median of two pairs: the resolution bench at tt on samples 1 and
-2 takes 161 CPU-seconds against 337 for 193c83e (48%, where the
+in turn, median of two pairs, with the benches of bb0daac (387854b
+changes only the function bench): the resolution bench at tt on samples 1
+and 2 takes 161 CPU-seconds against 337 for 193c83e (48%, where the
 architecture's CI budget asks for 40%, so that limit stands in
 signoff/pending), and one ripple run at tt, 10 MHz and 50 mV takes 147
 against 365 (40%, within its 60%). The three planted faults of
-signoff/jerwin.toml took 128 s of wall time.
+signoff/jerwin.toml took 113 s of wall time.
 
 ## Use
 
