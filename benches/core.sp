@@ -85,8 +85,7 @@ cl_in7 in7 0 200f
 
 .control
 set num_threads=1
-* KLU in place of the default sparse solver: the same figures, in up to a
-* third less time on the whole circuit (91 s against 132 s, ripple at 10 MHz)
+* KLU in place of the default sparse solver: the same figures in less time
 option klu
 save v(cmp1) v(cmp6)
 * 100 ns steps as in the whole circuit's selection bench; the swap times

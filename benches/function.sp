@@ -34,8 +34,7 @@ bin7 in7 0 i = pwl(v(since), -1, 10n, 0, 10n, 1u, 20n, 580u, 20n, 581u, 24n, 620
 
 .control
 set num_threads=1
-* KLU in place of the default sparse solver: the same figures, in up to a
-* third less time on the whole circuit (91 s against 132 s, ripple at 10 MHz)
+* KLU in place of the default sparse solver: the same figures in less time
 option klu
 
 * The plain op of this netlist fails before gmin stepping finds it, and its

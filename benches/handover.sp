@@ -31,8 +31,7 @@ iin7 in7 0 20n
 
 .control
 set num_threads=1
-* KLU in place of the default sparse solver: the same figures, in up to a
-* third less time on the whole circuit (91 s against 132 s, ripple at 10 MHz)
+* KLU in place of the default sparse solver: the same figures in less time
 option klu
 alter @vcode2_0[pwl] = [ 0 0 300u 0 300.001u $&high ]
 save v(flag0) v(flag1) v(flag2) v(flag3) v(flag4) v(flag5) v(flag6) v(flag7)

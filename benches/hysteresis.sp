@@ -37,8 +37,7 @@ iin7 in7 0 {0.5 * holder}
 
 .control
 set num_threads=1
-* KLU in place of the default sparse solver: the same figures, in up to a
-* third less time on the whole circuit (91 s against 132 s, ripple at 10 MHz)
+* KLU in place of the default sparse solver: the same figures in less time
 option klu
 alter ibias dc = $&bias
 save v(flag2) v(flag5) @iin2[current] @iin5[current]

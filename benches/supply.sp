@@ -23,8 +23,7 @@ iin7 in7 0 20n
 
 .control
 set num_threads=1
-* KLU in place of the default sparse solver: the same figures, in up to a
-* third less time on the whole circuit (91 s against 132 s, ripple at 10 MHz)
+* KLU in place of the default sparse solver: the same figures in less time
 option klu
 save i(vsup)
 tran 50n 60u

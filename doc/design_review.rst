@@ -287,10 +287,10 @@ covers it.
        stability step 50 ns steps and the function bench 2 us steps. No
        row, sample or corner was dropped. The CI of 387854b took 75.1
        CPU-minutes against 144.0 for 193c83e on one machine (52%), 12
-       minutes on 8 cores. A resolution run still
-       takes 48% of the signed-off one against the 40% planned, which
-       stands in signoff/pending (resolution_run_time) with its three
-       recorded attempts.
+       minutes on 8 cores. A resolution run still takes 48% of the
+       signed-off one against the 40% planned, which stands in
+       signoff/pending (resolution_run_time) with its three recorded
+       attempts.
      - .ci/run prints its CPU-minutes; side-by-side runs of the resolution
        and ripple benches against the signed-off commit (README, CI time).
    * - 27
