@@ -2,7 +2,7 @@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: function test procedures signoff tools clean hysteresis-levels crossings layout layout-plot model-params plots dac-startup
+.PHONY: function test procedures signoff tools clean hysteresis-levels crossings excitation-crossings layout layout-plot model-params plots dac-startup
 
 function: tools layout
 	signoff sim signoff/jerwin.toml function --corner tt
@@ -34,6 +34,11 @@ crossings: $(addprefix crossing-,$(CROSSINGS))
 crossing-%: tools layout
 	signoff sim $(RECORDS) startup stability selection handover hysteresis --corner $* -j 1 \
 		--out build/crossings_$*
+
+# the lateral excitation operating points at the same crossings
+excitation-crossings: tools layout
+	signoff sim $(RECORDS) excitation --corner $(shell echo $(CROSSINGS) | tr ' ' ',') -j 3 \
+		--out build/crossings_excitation
 
 # drawn blocks, and their pictures for the docs
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -74,7 +79,7 @@ model-params: tools layout
 
 # datasheet plots from the spec folder of a signoff run
 RUN ?= build/signoff/jerwin/spec
-PLOTS := hysteresis_loop selection_transient stability_response ripple_current offsets_trim
+PLOTS := hysteresis_loop selection_transient stability_response ripple_current offsets_trim spreading_profile
 
 plots:
 	@command -v gnuplot > /dev/null || { echo "missing tool: gnuplot"; exit 1; }

@@ -18,7 +18,7 @@ vripple_start n_ripple n_ripple_b pulse(0 {ripple_vpp / 2} {ripple_start} 1n 1n 
 vripple n_ripple_b 0 pulse(0 {-ripple_vpp} {ripple_start + 0.5 / ripple_hz} 1n 1n {0.5 / ripple_hz - 1n} {1 / ripple_hz})
 rsup vdd_s vdd 1
 
-xdut vdd 0 v_fb v_ref v_pcas v_ncas v_tail v_thr v_dac bias_gen
+xdut vdd 0 v_fb v_ref v_pcas v_ncas v_tail v_thr v_dac 0 0 v_h bias_gen
 
 * bias currents behind the sensor model, 1 Gohm and 200 fF at each pin
 ibias v_fb 0 20n

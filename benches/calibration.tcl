@@ -48,7 +48,7 @@ lappend deck "jerwin calibration, transient" [device] \
     "vsup vdd_s 0 {vdd}" \
     "vclk clk 0 pulse(0 {vdd} [expr {$period / 2}] 1n 1n [expr {$period / 2}] $period)" \
     "vrst rst_n 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 $release 0 [expr {$release + 1e-9}] {vdd})" \
-    "vhyst hyst_req 0 0"
+    "vhyst hyst_req 0 0" "vex_req1 ex_req1 0 0" "vex_req0 ex_req0 0 0"
 for {set cell 0} {$cell < 8} {incr cell} {
     lappend deck "iin$cell in$cell 0 $nominal"
 }
@@ -100,7 +100,7 @@ set deck {}
 lappend deck "jerwin calibration, switch points" [device] \
     [session::body [file join $root benches codes.spice]] \
     ".param [join [lmap cell {0 1 2 3 4 5 6 7} {format code%d=%d $cell [lindex $codes $cell]}] { }]" \
-    "vsup vdd_s 0 {vdd}" "vcal d_cal 0 0" "vrst d_wta_rst 0 0" "vthr d_thr_low 0 0" "vhyst d_hyst_en 0 0"
+    "vsup vdd_s 0 {vdd}" "vcal d_cal 0 0" "vrst d_wta_rst 0 0" "vthr d_thr_low 0 0" "vhyst d_hyst_en 0 0" "vex0 d_ex_sel0 0 0" "vex1 d_ex_sel1 0 0"
 for {set cell 0} {$cell < 8} {incr cell} {
     lappend deck "iin$cell in$cell 0 $nominal"
 }

@@ -6,7 +6,7 @@ vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 1
 
 * bias generator on its own pins
-xbias vdd 0 ibias iref v_pcas v_ncas v_tail v_thr v_dac bias_gen
+xbias vdd 0 ibias iref v_pcas v_ncas v_tail v_thr v_dac 0 0 v_h bias_gen
 ibias ibias 0 20n
 rl_ibias ibias 0 1g
 cl_ibias ibias 0 200f

@@ -6,7 +6,7 @@ vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 1
 
 * bias generator on its own pins
-xbias vdd 0 ibias iref v_pcas v_ncas v_tail v_thr v_dac bias_gen
+xbias vdd 0 ibias iref v_pcas v_ncas v_tail v_thr v_dac 0 0 v_h bias_gen
 ibias ibias 0 20n
 rl_ibias ibias 0 1g
 cl_ibias ibias 0 200f
@@ -17,7 +17,7 @@ cl_iref iref 0 200f
 * core, v_i left to the trim dacs, which this bench omits
 xcore vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 v_i0 v_i1 v_i2 v_i3 v_i4 v_i5
 + v_i6 v_i7 cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 cmp7 fb_n0 fb_n1 fb_n2 fb_n3
-+ fb_n4 fb_n5 fb_n6 fb_n7 iwin ibias v_pcas v_ncas v_tail iref cal wta_rst wta_core
++ fb_n4 fb_n5 fb_n6 fb_n7 iwin ibias v_pcas v_ncas v_tail iref cal wta_rst v_h wta_core
 xload_win iwin iwin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * comparators, each flag into an inv_1 sized load

@@ -12,7 +12,7 @@ iref vdd iref 21.4n
 rl_iref iref 0 1g
 cl_iref iref 0 200f
 
-xbias vdd 0 ibias iref v_pcas v_ncas v_tail v_thr v_dac bias_gen
+xbias vdd 0 ibias iref v_pcas v_ncas v_tail v_thr v_dac 0 0 v_h bias_gen
 
 * every dac at code 15, its v_i held at a winner's level
 xdac0 vdd 0 v_i0 v_dac vdd vdd vdd vdd trim_dac

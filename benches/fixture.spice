@@ -1,7 +1,8 @@
 * jerwin test fixture: the device under test with its pin loads
 * The deck includes spice/jerwin.spice first and defines vdd_s, the input
-* sources on in0 to in7, the drives d_cal, d_wta_rst, d_thr_low and d_hyst_en,
-* and the code drives d_code0_0 to d_code7_3 (benches/codes.spice).
+* sources on in0 to in7, the drives d_cal, d_wta_rst, d_thr_low, d_hyst_en,
+* d_ex_sel0 and d_ex_sel1, and the code drives d_code0_0 to d_code7_3
+* (benches/codes.spice).
 
 
 
@@ -45,6 +46,8 @@ r_cal d_cal cal 1k
 r_wta_rst d_wta_rst wta_rst 1k
 r_thr_low d_thr_low thr_low 1k
 r_hyst_en d_hyst_en hyst_en 1k
+r_ex_sel0 d_ex_sel0 ex_sel0 1k
+r_ex_sel1 d_ex_sel1 ex_sel1 1k
 r_code0_0 d_code0_0 code0_0 1k
 r_code0_1 d_code0_1 code0_1 1k
 r_code0_2 d_code0_2 code0_2 1k
@@ -101,4 +104,4 @@ xdut vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 ibias iref iwin flag0 flag1 flag2
 + code0_2 code0_3 code1_0 code1_1 code1_2 code1_3 code2_0 code2_1 code2_2
 + code2_3 code3_0 code3_1 code3_2 code3_3 code4_0 code4_1 code4_2 code4_3
 + code5_0 code5_1 code5_2 code5_3 code6_0 code6_1 code6_2 code6_3 code7_0
-+ code7_1 code7_2 code7_3 jerwin
++ code7_1 code7_2 code7_3 ex_sel0 ex_sel1 jerwin

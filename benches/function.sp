@@ -9,6 +9,10 @@ vsup vdd_s 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 100u 1n 1n 100u 200u)
 vrst rst_n 0 pwl(0 {vdd} 1u {vdd} 1.001u 0 50u 0 50.001u {vdd})
 
+* lateral excitation never requested, so ex_sel stays 00
+vex_req1 ex_req1 0 0
+vex_req0 ex_req0 0 0
+
 * Normal operation is timed from the rise of done, because the calibration
 * takes as many clocks as its decisions need. v(since) counts the seconds
 * since done rose, and the inputs and hyst_req are tables of it.
@@ -56,7 +60,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 wrdata function.txt v(flag0) v(flag1) v(flag2) v(flag3) v(flag4) v(flag5) v(flag6) v(flag7)
-eprvcd clk_l rst_n_l done_l cal_l hyst_en_l range_err_l stall_err_l thr_low_l
+eprvcd clk_l rst_n_l done_l cal_l hyst_en_l ex_sel1_l ex_sel0_l range_err_l stall_err_l thr_low_l
 + code0_0_l code0_1_l code0_2_l code0_3_l code1_0_l code1_1_l code1_2_l code1_3_l
 + code2_0_l code2_1_l code2_2_l code2_3_l code3_0_l code3_1_l code3_2_l code3_3_l
 + code4_0_l code4_1_l code4_2_l code4_3_l code5_0_l code5_1_l code5_2_l code5_3_l

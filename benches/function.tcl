@@ -48,6 +48,22 @@ if {[llength $dones] == 0 || [llength $faults] > 0} {
     exit 0
 }
 set done [lindex $dones 0]
+
+# ex_req is held at 00, so the diffusors must stay off from the reset on
+set reset [lindex [vcd::falls $logic rst_n_l] 0]
+foreach net {ex_sel1_l ex_sel0_l} {
+    foreach change [vcd::net $logic $net] {
+        lassign $change at value
+        if {$at >= $reset && $value ne "0"} {
+            puts stderr "$net is $value at [format %.6g $at] s with ex_req at 00"
+            exit 1
+        }
+    }
+    if {[vcd::at $logic $net $reset] ne "0"} {
+        puts stderr "$net is [vcd::at $logic $net $reset] in reset"
+        exit 1
+    }
+}
 set clocks [vcd::clocks $logic clk_l [lindex $releases 0] $done]
 set codes [vcd::codes $logic $done]
 

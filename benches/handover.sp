@@ -19,6 +19,8 @@ vrst d_wta_rst 0 pwl(0 {vdd} 100u {vdd} 100.001u 0 200u 0 200.001u {vdd} 300u {v
 vhyst d_hyst_en 0 0
 vcal d_cal 0 0
 vthr d_thr_low 0 0
+vex0 d_ex_sel0 0 0
+vex1 d_ex_sel1 0 0
 
 iin3 in3 0 {20n - 0.25 * lsb}
 iin0 in0 0 20n

@@ -19,6 +19,8 @@ vhyst d_hyst_en 0 pwl(0 0 20u 0 20.001u {vdd})
 vcal d_cal 0 0
 vrst d_wta_rst 0 0
 vthr d_thr_low 0 0
+vex0 d_ex_sel0 0 0
+vex1 d_ex_sel1 0 0
 
 * cell 2 holds against cell 5 ramped from 0.8 to 1.8 of the holder, then
 * cell 5 holds at the holder level and cell 2 ramps. From 1.15 to 1.45 the

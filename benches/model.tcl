@@ -107,8 +107,8 @@ proc core_deck {} {
     lappend text "vsup vdd 0 {vdd}" \
         "ibias ibias 0 20n" "rl_ibias ibias 0 1g" "cl_ibias ibias 0 200f" \
         "iref vdd iref 21.4n" "rl_iref iref 0 1g" "cl_iref iref 0 200f" \
-        "xbias vdd 0 ibias iref v_pcas v_ncas v_tail v_thr v_dac bias_gen" \
-        "xcore vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 v_i0 v_i1 v_i2 v_i3 v_i4 v_i5 v_i6 v_i7 cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 cmp7 fb_n0 fb_n1 fb_n2 fb_n3 fb_n4 fb_n5 fb_n6 fb_n7 iwin ibias v_pcas v_ncas v_tail iref cal wta_rst wta_core" \
+        "xbias vdd 0 ibias iref v_pcas v_ncas v_tail v_thr v_dac 0 0 v_h bias_gen" \
+        "xcore vdd 0 in0 in1 in2 in3 in4 in5 in6 in7 v_i0 v_i1 v_i2 v_i3 v_i4 v_i5 v_i6 v_i7 cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 cmp7 fb_n0 fb_n1 fb_n2 fb_n3 fb_n4 fb_n5 fb_n6 fb_n7 iwin ibias v_pcas v_ncas v_tail iref cal wta_rst v_h wta_core" \
         "vwin iwin win 0" \
         "xload_win win win 0 0 sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58" \
         "vcal d_cal 0 0" "r_cal d_cal cal 1k" \
@@ -139,7 +139,7 @@ proc comp_deck {gate} {
     lappend text "vsup vdd 0 {vdd}" \
         "ibias ibias 0 20n" "rl_ibias ibias 0 1g" "cl_ibias ibias 0 200f" \
         "iref vdd iref 21.4n" "rl_iref iref 0 1g" "cl_iref iref 0 200f" \
-        "xbias vdd 0 ibias iref v_pcas v_ncas v_tail v_thr v_dac bias_gen" \
+        "xbias vdd 0 ibias iref v_pcas v_ncas v_tail v_thr v_dac 0 0 v_h bias_gen" \
         "vgate g 0 dc $vdd pwl(0 $vdd 5u $vdd 5.1u $gate 40u $gate 40.1u $vdd)"
     foreach copy {a b c} {
         lappend text "xm4$copy copy g vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58"
@@ -182,12 +182,21 @@ proc selection_deck {} {
         [session::body [file join $root benches fixture.spice]] \
         [session::body [file join $root benches codes.spice]] \
         ".param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=0" \
-        "vsup vdd_s 0 {vdd}" "vhyst d_hyst_en 0 {vdd}" "vcal d_cal 0 0" "vrst d_wta_rst 0 0" "vthr d_thr_low 0 0"
+        "vsup vdd_s 0 {vdd}" "vhyst d_hyst_en 0 {vdd}" "vcal d_cal 0 0" "vrst d_wta_rst 0 0" "vthr d_thr_low 0 0" "vex0 d_ex_sel0 0 0" "vex1 d_ex_sel1 0 0"
     for {set cell 0} {$cell < 8} {incr cell} {
         lappend text "iin$cell in$cell 0 [pwl [selection_current $cell]]"
     }
     lappend text ".control" $control_head "save v(flag1) v(flag6)" \
         "tran 100n $stop" "wrdata selection.txt v(flag1) v(flag6)" ".endc" ".end"
+    return [join $text \n]
+}
+
+# the core and its bias generator with every v_i held, 20 nA into cell 3 alone
+proc spreading_deck {} {
+    global root
+    set text [list [header "jerwin model: spreading of a lone input along the held core"]]
+    lappend text [session::body [file join $root benches spreading.spice]] \
+        "vsup vdd 0 {vdd}" "vex0 d_ex_sel0 0 0" "vex1 d_ex_sel1 0 0"
     return [join $text \n]
 }
 
@@ -304,6 +313,24 @@ session::run [join [list \
     "alter vfb1 dc = $vdd"] \n]
 session::close
 
+# Spreading: the currents that reach the held v_i at each strength give the
+# shares of the first and second neighbours, and the space constant follows
+# from the first.
+session::open $dir spreading [spreading_deck]
+session::run "set wr_singlescale\nset wr_vecnames\noption numdgt=12\noption klu\noption noopiter"
+set holds [lmap cell {0 1 2 3 4 5 6 7} {format i(vs_hold%d) $cell}]
+set strengths {}
+foreach setting {01 10 11} {
+    lassign [split $setting {}] bit1 bit0
+    set lines [session::run [join [list \
+        "alter vex0 dc = [expr {$bit0 * $vdd}]" "alter vex1 dc = [expr {$bit1 * $vdd}]" \
+        "op" "print [join $holds { }]"] \n]]
+    set currents [lmap name $holds {session::value $lines $name}]
+    lassign [measure::neighbour_shares $currents 3] first second
+    dict set strengths $setting [list $first $second [measure::space_constant $first]]
+}
+session::close
+
 # comparator delays for a step of the full tail and back
 set wave [wave::read [file join $dir comp_step.txt]]
 set time [wave::column $wave time]
@@ -371,6 +398,9 @@ set lines [list \
     "flag_fall_ns [format %.1f [expr {$flag_fall * 1e9}]]" \
     "step_ns 50" \
     "takeover_fc [format %.3f [expr {$takeover * 1e15}]]"]
+dict for {setting fit} $strengths {
+    lappend lines "lambda_$setting [format %.4f [lindex $fit 2]]"
+}
 for {set cell 0} {$cell < 8} {incr cell} {
     lappend lines "offset $cell 0" "sink $cell 0"
     foreach bit {0 1 2 3} {
@@ -429,7 +459,7 @@ puts [format "core: new output up %.2f us and old down %.2f us after the swap, d
 puts [format "challenger sweep: band %.3f %%, takeover %.3f nA, with feedback %.3f nA" \
     $band_pct [expr {$yield_off * 1e9}] [expr {$yield_on * 1e9}]]
 puts "fitted parameters ([file tail $params]):"
-foreach line [lrange $lines 0 12] {
+foreach line [lrange $lines 0 15] {
     puts "  $line"
 }
 set errors {}
@@ -438,8 +468,16 @@ foreach transistor $transistor_times model $model_times order {"1 to 6" "6 to 1"
     lappend errors $error
     puts [format "swap %s: transistors %.2f us, model %.2f us, error %.1f %%" $order [expr {$transistor * 1e6}] [expr {$model * 1e6}] $error]
 }
+dict for {setting fit} $strengths {
+    lassign $fit first second lambda
+    puts [format "spreading at %s: first neighbour %.4f, second %.4f (%.4f on an unbounded line)" \
+        $setting $first $second [expr {$first * $first}]]
+}
 puts "model_chatter = $model_chatter"
 puts [format "lsb_pct = %.3f" $lsb_pct]
 puts [format "selection_us = %.3f" [expr {[tcl::mathfunc::max {*}$transistor_times] * 1e6}]]
 puts [format "model_selection_us = %.3f" [expr {[tcl::mathfunc::max {*}$model_times] * 1e6}]]
 puts [format "selection_error_pct = %.2f" [tcl::mathfunc::max {*}$errors]]
+dict for {setting fit} $strengths {
+    puts [format "lambda_%s = %.4f" $setting [lindex $fit 2]]
+}

@@ -11,6 +11,8 @@ vhyst d_hyst_en 0 0
 vcal d_cal 0 0
 vrst d_wta_rst 0 0
 vthr d_thr_low 0 0
+vex0 d_ex_sel0 0 0
+vex1 d_ex_sel1 0 0
 
 * winner and its seven contenders 2% below
 iin3 in3 0 dc 20n ac 1

@@ -93,7 +93,7 @@ proc netlist {copies} {
     lappend text ".param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=0"
     lappend text "vsup vdd_s 0 {vdd}" "vcal d_cal 0 0" \
         "vrst d_wta_rst 0 dc 0 pwl(0 0 1 0)" \
-        "vthr d_thr_low 0 0" "vhyst d_hyst_en 0 0"
+        "vthr d_thr_low 0 0" "vhyst d_hyst_en 0 0" "vex0 d_ex_sel0 0 0" "vex1 d_ex_sel1 0 0"
     for {set cell 0} {$cell < 8} {incr cell} {
         lappend text [pwl_source $cell]
     }
@@ -299,7 +299,7 @@ proc core_net {path} {
 }
 
 proc mirror_gates {} {
-    lmap cell {0 1 2 3 4 5 6 7} {core_net xmirror$cell/g}
+    lmap cell {0 1 2 3 4 5 6 7} {core_net gate$cell}
 }
 
 proc pin_loads {} {

@@ -22,6 +22,8 @@ vhyst d_hyst_en 0 0
 vcal d_cal 0 0
 vrst d_wta_rst 0 0
 vthr d_thr_low 0 0
+vex0 d_ex_sel0 0 0
+vex1 d_ex_sel1 0 0
 
 iin3 in3 0 20n
 iin0 in0 0 19.6n

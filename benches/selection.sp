@@ -11,6 +11,8 @@ vhyst d_hyst_en 0 {vdd}
 vcal d_cal 0 0
 vrst d_wta_rst 0 0
 vthr d_thr_low 0 0
+vex0 d_ex_sel0 0 0
+vex1 d_ex_sel1 0 0
 
 * 30 nA moves to cell 6 at 50 us and back at 110 us
 iin1 in1 0 pwl(0 30n 50u 30n 51u 20n 110u 20n 111u 30n)

@@ -1,12 +1,13 @@
-jerwin stability: ac from the winning input to v_c, the seven others at others_pct of the winner
+jerwin stability: ac from the winning input to v_c, the seven others at others_pct of the winner or at others_na
 .include spice/jerwin.spice
 .include benches/fixture.spice
 .include benches/codes.spice
 
 .param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=0 code7=0
-.param input_na=20 others_pct=98
+.param input_na=20 others_pct=98 others_na=-1 ex_sel=0
 .param winner={input_na * 1n}
-.param other={others_pct / 100 * input_na * 1n}
+.param share={others_pct / 100 * input_na * 1n}
+.param other={others_na < 0 ? share : others_na * 1n}
 
 vsup vdd_s 0 {vdd}
 
@@ -14,6 +15,8 @@ vhyst d_hyst_en 0 0
 vcal d_cal 0 0
 vrst d_wta_rst 0 0
 vthr d_thr_low 0 0
+vex0 d_ex_sel0 0 {vdd * bit(ex_sel, 0)}
+vex1 d_ex_sel1 0 {vdd * bit(ex_sel, 1)}
 
 * ac drive, then a 2% step at 5 us for the step response
 iin3 in3 0 dc {winner} ac 1n pwl(0 {winner} 5u {winner} 5.1u {1.02 * winner})

@@ -11,6 +11,8 @@ vhyst d_hyst_en 0 0
 vcal d_cal 0 0
 vrst d_wta_rst 0 0
 vthr d_thr_low 0 0
+vex0 d_ex_sel0 0 0
+vex1 d_ex_sel1 0 0
 
 iin0 in0 0 20n
 iin1 in1 0 20n

@@ -78,6 +78,10 @@ Ports
      - digital in
      - vdd logic
      - trim codes, four bits a cell, bit 0 first
+   * - ex_sel0, ex_sel1
+     - digital in
+     - vdd logic
+     - lateral excitation strength, 00 off (see Lateral excitation)
 
 Operating conditions
 --------------------
@@ -329,9 +333,10 @@ because three or more tied cells share the tail below a third of it. Four
 flagless clocks in a row raise stall_err. Eight successive distinct winners
 end the calibration: cal falls and done rises. A winner whose code is
 already 15 raises range_err. Either error stops the calibration with cal
-and thr_low low. hyst_en follows hyst_req only from the clock after cal
-falls, so the last calibration winner is not locked in while the mirrors
-move from the reference copies back to the pins.
+and thr_low low. hyst_en and ex_sel follow hyst_req and ex_req only from
+the clock after cal falls, so the last calibration winner is not locked in
+while the mirrors move from the reference copies back to the pins, and the
+calibration always runs with lateral excitation off.
 
 The DAC line carries the gates of 120 units on 5 nA. From power-up its
 full-scale current settles within 1% in 1.51 to 1.69 ms (``make
@@ -362,6 +367,10 @@ generator and DACs of commit af83eb3), so rst_n must be released at least
      - in
      - 1
      - hysteresis wanted in normal mode
+   * - ex_req
+     - in
+     - 2
+     - lateral excitation strength wanted in normal mode
    * - code
      - out
      - 32
@@ -370,6 +379,10 @@ generator and DACs of commit af83eb3), so rst_n must be released at least
      - out
      - 1 each
      - network controls, registered
+   * - ex_sel
+     - out
+     - 2
+     - ex_req from the clock after cal falls, 00 in calibration and reset
    * - wta_rst
      - out
      - 1
@@ -397,12 +410,15 @@ around the network model in Icarus. Its cases are a winner that moves after
 every raise, so that done follows exactly eight raises, a winner that comes
 back, hyst_en held low until the clock after cal falls, tied cells with
 thr_low, a stall, thr_low low again after stall_err, range_err at code 15,
-a reset in the middle of calibration, and the model's flag timing (flags
-fall a delay after wta_rst and never in the step of a falling clock edge).
-It reports 0 failed checks, and with the planted fault that samples the
-flags on the rising edge it reports 95. The reset test runs jerwin_cal alone
-from power-up with the flags and hyst_req unknown, and finds no output
-unknown after reset.
+a reset in the middle of calibration, the model's flag timing (flags fall a
+delay after wta_rst and never in the step of a falling clock edge), ex_sel
+held at 00 through a calibration with ex_req at 11 and following it from
+the clock after cal falls, ex_sel back at 00 through a reset in the middle,
+and the model in the lateral mode on the region stimulus of the excitation
+bench. It reports 0 failed checks, and with the planted fault that samples
+the flags on the rising edge it reports 155. The reset test runs jerwin_cal
+alone from power-up with the flags, hyst_req and ex_req unknown, and finds
+no output unknown after reset.
 
 jerwin_cal goes through the stock OpenROAD flow on sky130hd (``flow``,
 flow/). It routes with no violation, and its worst slack, each corner alone
@@ -415,8 +431,8 @@ with a 5% derate, is as follows.
      - setup slack
      - hold slack
    * - slow (ss, 100 C, 1.60 V)
-     - 7.885 ns
-     - 0.574 ns
+     - 7.892 ns
+     - 0.541 ns
    * - fast (ff, -40 C, 1.95 V)
      - 9.315 ns
      - 0.182 ns
@@ -584,6 +600,104 @@ Winner current under 50 mV of square supply ripple at 1 and 10 MHz (tt),
 raw and averaged over each ripple period, against its mean before the
 ripple, with the challenger 2% below.
 
+Lateral excitation
+------------------
+
+With lateral excitation on, each cell's input is spread to its neighbours
+before it reaches v_i, so that a region of several active inputs can beat a
+single stronger input (after the hysteretic WTA paper, Section 3 and its
+Fig. 6(b)). A PMOS diffusor joins the diffusion nodes of neighbouring cells,
+the nodes between each input mirror's output device and its output cascode.
+These nodes stay near vdd whatever the network decides, so a diffusor
+conducts the same way for a winner and for a loser. The output cascodes are
+the vertical elements of the line, and a lone input reaches its k-th
+neighbour's v_i reduced about a1^k, where a1 + 1/a1 = 2 + 1/lambda and lambda
+is the ratio of a diffusor's strength to a cascode's. A ghost node beyond
+each end cell is fed by 1.6 times the second cell's input and drained by two
+cascodes, so that each end reflects about the end cell. The sum of the eight
+inputs is conserved, apart from what the ghosts drain.
+
+The diffusor gate line v_h comes from a replica of the output cascode in
+the bias generator, so lambda is a ratio of currents and holds over
+corners. ex_sel0 and ex_sel1 select the strength, and at 00 v_h is held at
+vdd and every diffusor is off. The feedback current of the flagged cell
+enters its diffusion node, so it is spread with the input. With the mode
+off the feedback reaches v_i through the output cascode, which carries it
+to v_i unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ex_sel1, ex_sel0
+     - lambda, nominal
+     - first neighbour's share a1
+     - second neighbour's share
+     - lambda from a1
+   * - 00
+     - 0 (off)
+     - 0
+     - 0
+     -
+   * - 01
+     - 0.25
+     - 0.175 to 0.176
+     - 0.049 to 0.051
+     - 0.257 to 0.259
+   * - 10
+     - 0.5
+     - 0.271 to 0.274
+     - 0.089 to 0.092
+     - 0.511 to 0.519
+   * - 11
+     - 1
+     - 0.393 to 0.397
+     - 0.170 to 0.172
+     - 1.068 to 1.091
+
+The shares are the currents that reach the v_i of cells 2 and 4, and of
+cells 1 and 5, over the current that reaches cell 3, with a lone 20 nA
+input at cell 3 and every v_i held at 0.2 V, the level of a losing cell
+(excitation bench, extracted core and bias generator, ranges over tt,
+ss_cold and ff_hot). The rows excitation_share_01, _10 and _11 hold a1
+within 30% of the share of an unbounded line with the nominal lambda
+(0.172, 0.268 and 0.382). The second neighbour's share lies above a1
+squared, because every dark input still carries the 0.42 nA of its pin
+load.
+
+.. image:: spreading_profile.png
+
+Spreading of a lone 20 nA input at cell 3, the current that reaches each
+v_i over the centre's, at the three settings and corners.
+
+With hysteresis off, an isolated input at 22 nA against two neighbouring
+inputs at 20 nA, the other five at 10 nA, flags the isolated cell alone
+with the mode off, and one cell of the pair alone at 11. This holds with
+the isolated input at cell 0, 7, 3 and 4 (row excitation_region, 0 errors
+at every corner, extracted).
+
+With hysteresis on and the mode at 11, a holder at cell 3 (20 nA, the
+others at 10 nA) yields to its neighbour, cell 4, at a lead of 25.2 to
+28.8%, about the lead of the hysteresis with the mode off, and to the end
+cell 7 at 42.1 to 43.8% (neighbour bench, extracted, over the three
+corners). In an even background a spread feedback helps a neighbour little,
+because the neighbour's own input reaches the holder as much as the
+holder's feedback reaches the neighbour. The end cell needs more because
+its ghost drains it. Cell 6, the second cell from the end, yields at 22.9
+to 25.8%, below the neighbour, because its ghost copies its own input.
+
+With the mode at 11 the loop peaking stays 0 dB with the others at 10 nA
+and dark, the winner at 20 and 40 nA, at every corner (row
+stability_excitation, extracted).
+
+Resolution is not specified with the mode on, because a cell's effective
+input then includes its neighbours' inputs and the diffusors' mismatch.
+Calibration always runs with the mode off, because jerwin_cal holds ex_sel
+at 00 until the clock after cal falls, and every locked row is measured
+with it off. The spreading does not narrow as the input grows, unlike the
+paper's diffusor, because lambda is a ratio of currents set by the bias
+generator. The mode adds the v_h line's 40 nA at 11, and the two ghost
+feeds draw 1.6 times the inputs of cells 1 and 6 at every setting.
+
 Network model
 -------------
 
@@ -700,7 +814,7 @@ the signoff runs of the same clean clone of commit 387854b.
      - comp_function, 0 errors
      - 0
    * - bias generator
-     - 125 um by 98 um
+     - 155 um by 99 um
      - bias_ripple 0.21% (1 MHz), 0.04% (10 MHz)
      - 0.22% (ss_cold, 1 MHz)
 
@@ -712,7 +826,9 @@ layout fault (a v_c strap cut short) fails the core's LVS.
 
 The WTA core: four groups of two neighbouring cells, each interleaving its
 M1 fingers and its mirror pairs between rows of dummies, with v_c fed from
-the tail at the centre.
+the tail at the centre. The nine diffusors sit in the output-mirror row,
+each halfway between the output cascodes of its two cells, under the v_h
+line, and the ghost feeds and cascodes sit at the ends of that row.
 
 .. image:: trim_dac_layout.png
 
@@ -729,7 +845,9 @@ integrating MIM at the cmp end and the gates at the flag end.
 The bias generator: the master units interleaved with the units of every
 line point-symmetric about the DAC unit, dummies on every side, the line
 diodes above, the reference stack at the left and the bypass MIMs over the
-array.
+array. The feed units of the v_h replica fill three more columns of the
+array, the replica cascode sits between the two diode devices, and the
+strength decoder sits at the left under the ex_sel pins.
 
 Verification time
 -----------------

@@ -8,7 +8,8 @@ cases. Rows 12 to 18 come from the review of the first whole circuit, row
 bench, the logic bench and the power-up record. Rows 23 to 28 come from the
 review of the plan for the complete macro, the noise estimate and lateral
 excitation, and from a run of the signed-off circuit with the other inputs
-dark, and row 29 from the model bench after the tail was raised. Each row gives the failing
+dark, row 29 from the model bench after the tail was raised, and row 30
+from the neighbour bench of the drawn lateral mode. Each row gives the failing
 case, its severity, the fix or the reason for none, and the test or run that
 covers it.
 
@@ -247,19 +248,24 @@ covers it.
        almost no lead, and an end cell beats a stronger interior cell.
      - serious
      - Diffusion on the input side, between the nodes under each mirror's
-       output cascode, with v_h from a replica of the cascode and a ghost
-       node beyond each end. Not built yet.
-     - signoff/pending, item lateral_excitation: the region, spreading,
-       handover and stability rows of the mode at every corner.
+       output cascode, with v_h from a replica of the cascode whose diode
+       and unit ratio are set from the measured shares, and a ghost node
+       beyond each end with two cascodes and a feed of 1.6 times the
+       second cell's input. The feedback enters the diffusion node.
+     - excitation bench (rows excitation_region and excitation_share_01,
+       _10 and _11) and neighbour bench (rows excitation_neighbour_lead,
+       excitation_distant_lead and excitation_lead_order) at every corner,
+       extracted; the model's smoothing against the fitted lambda (model
+       bench, logic bench case region).
    * - 24
      - With the mode on, the stability case with the others 2% below leaves
        the new loop path through the neighbours idle; with the neighbours at
        10 nA a model of the first cut overshot 93% or oscillated.
      - serious
-     - The input-side network adds no path from v_c back to v_i. Not built
-       yet.
-     - signoff/pending, item lateral_excitation: the stability bench at
-       setting 11 with the others at 10 nA and dark.
+     - The input-side network adds no path from v_c back to v_i.
+     - stability bench at setting 11 with the others at 10 nA and dark, the
+       winner at 20 and 40 nA, at every corner (row stability_excitation):
+       0 dB on the extracted blocks.
    * - 25
      - Noise referred to the input device by device and integrated to ten
        times the loop bandwidth reads several times too high, because the
@@ -322,4 +328,16 @@ covers it.
      - A charging challenger keeps the model awake.
      - model bench (row model_agreement) at typical, and the resolution
        bench, which runs jerwin_cal around the model at every corner.
-
+   * - 30
+     - In an even background the spread feedback does not favour a
+       neighbour, because the neighbour's own input reaches the holder as
+       much as the holder's feedback reaches the neighbour. A neighbour
+       still needs about the lead of the hysteresis, and the second cell
+       from an end, whose ghost copies its input, needs less.
+     - moderate
+     - None in the circuit. The end cell, which its ghost drains, needs
+       the larger lead, so a neighbour yields before a cell at the far end.
+       The second cell's smaller lead is listed as unmet.
+     - neighbour bench at every corner, extracted: rows
+       excitation_lead_order (end cell) and the printed interior_gap_pct
+       (cell 6); signoff/pending, item excitation_second_cell_order.

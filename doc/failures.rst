@@ -306,3 +306,62 @@ operating points; side by side at tt a run takes 48% of a 193c83e run on
 this machine (63% in one pair before the machine was restarted), against
 the 40% that the architecture's CI budget asks for, and the limit stays
 open in signoff/pending.
+
+Shares misread from the diffusion nodes
+---------------------------------------
+
+The first spreading bench read the current ratios from the voltages of the
+diffusion nodes, with the lone input's cell winning. It gave a first
+neighbour's share of 0.32 where the cascode currents gave 0.49. The winner's
+output cascode sees about 0.5 V of drain voltage and a loser's about 1.4 V,
+and at l = 1 um the drain voltage moves the current by half as much again,
+so the node voltages do not follow the currents alone. The bench now holds
+every v_i of the core at 0.2 V and reads the currents that reach each v_i
+from the holding sources, with every cascode at the drain voltage of a
+losing cell.
+
+Diffusor stronger than its replica
+----------------------------------
+
+With the diode of the v_h replica one diffusor wide and four units in the
+replica cascode, the first neighbour's share was 0.23, 0.35 and 0.49 at the
+three settings, about 1.3 times the shares of lambda 0.25, 0.5 and 1 (a
+lambda of 1.6 to 1.9 times the current ratio). A diffusor between two nodes
+a few tens of mV apart passes more current than the saturated replica
+predicts. The diode is now two diffusors wide and the replica cascode
+carries three units, and the shares are 0.17, 0.27 and 0.39 at tt, ss_cold
+and ff_hot on the schematic, within 2.5% of the nominal values.
+
+Isolated end cell won the region case
+-------------------------------------
+
+With a ghost node of one cascode fed by one mirror-ratio copy of the second
+cell's input, an isolated 22 nA input at cell 0 still beat the 20 nA pair at
+cells 4 and 5 at setting 11. A ghost has no diffusor beyond it, so its
+voltage rises further than the second cell's would, and less of the end
+cell's current leaks into it. Two cascodes now drain each ghost, as the line
+beyond would, and the feed is raised to about 1.6 copies of the second
+cell's input.
+
+Ghost copies over-fed
+---------------------
+
+The ghost feed was first drawn as two quarter-area devices (w = 3 um,
+l = 6 um), meant as two mirror-ratio copies. Each carries about 1.6 times
+the mirror's own w = 6 um, l = 12 um copy in these models, so the ghost got
+3.3 copies and the isolated end cell still won. One quarter-area device now
+makes the 1.6 copies, which holds within 3% over tt, ss and ff.
+
+Capacitive loop around the comparator
+-------------------------------------
+
+On the first drawn core with the diffusors, the function bench took about
+eleven minutes at ff_hot and did not finish in thirty at tt, against two
+and a half before, with about five times the Newton iterations per time
+point. The drain strap of the feedback switch, which had carried v_i, now
+carries the diffusion node and runs along the fb_n gate line, so each
+diffusion node coupled 0.55 fF to its fb_n as well as 0.9 fF to its cmp.
+The two close a loop from cmp through the comparator and fb_n back to cmp.
+With the fb_n coupling scaled to a fifth in the extracted netlist the bench
+ran at its old speed, and extra capacitance on the diffusion node did not
+help. The strap is now routed away from the fb_n line.

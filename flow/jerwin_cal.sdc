@@ -15,11 +15,11 @@ set_load 0.02 [all_outputs]
 
 # bench and network budgets
 set outside [at_mean_arrival clk]
-set inputs [get_ports {rst_n hyst_req}]
+set inputs [get_ports {rst_n hyst_req ex_req[*]}]
 set_input_delay {*}$outside -max [expr {0.2 * $period}] $inputs
 set_input_delay {*}$outside -min 0.0 $inputs
 
-set outputs [get_ports {code[*] cal thr_low hyst_en done range_err stall_err}]
+set outputs [get_ports {code[*] cal thr_low hyst_en ex_sel[*] done range_err stall_err}]
 set_output_delay {*}$outside -max [expr {0.2 * $period}] $outputs
 set_output_delay {*}$outside -min 0.0 $outputs
 

@@ -145,3 +145,9 @@ proc port_label {name layer x y} {
     label $name c $layer
     port make
 }
+
+# labelled inner net, kept by the extraction under its schematic name
+proc net_label {name layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    label $name c $layer
+}

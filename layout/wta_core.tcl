@@ -2,9 +2,9 @@
 # each group interleaves only its own matched devices. A full interleave of
 # all eight would run every v_i over 250 um. Rows from the bottom are the
 # reference sinks, the changeover switches, m1 between dummy rows, then in the
-# nwell the cascodes and feedback, the output mirror and the input mirror
-# between dummy rows. Pins drop on m2 into channels of m3, and the long lines
-# of a cell run on m4.
+# nwell the cascodes and feedback, the output mirror with the lateral
+# diffusors, and the input mirror between dummy rows. Pins drop on m2 into
+# channels of m3, and the long lines of a cell run on m4.
 
 drc off
 units internal
@@ -23,8 +23,8 @@ array set y {
     caln 107.4 c2a 108.2 c2b 109.0 c2c 109.8 t2 110.8
     m1d 112.8 m1 116.0 m1u 119.2 vc 117.275 t3 121.25
     va 122.4 vb 123.2 fb 124.0 vfb 124.8 pcas 125.6 zone 123.6
-    ps1 128.4 fbn 131.4 n1 132.4 ps2 135.5
-    cmp 138.6 d2 139.4 iwin 140.2 n2 141.0 mpd 148.1
+    ps1 128.4 n1 132.4 dif 134.3 ps2 135.5
+    cmp 138.6 d2 139.4 iwin 140.2 n2 141.0 feed 144.0 vh 147.6 mpd 148.1
     mp0 152.4 mp1 153.2 mp2 154.0 mp3 154.8 mp4 155.6 mp5 156.4
     n3 155.7 mp 163.4 n4 170.4 mpu 177.4 n5 184.4 top 185.3
 }
@@ -109,14 +109,29 @@ proc draw_cell {k side} {
     m1strap 22.65 [expr {$y(ps1) - 0.16}] 23.05 $y(n1)
     set ::pcas_pins [list [pin p3.$c B] [pin p4.$c B]]
     set ::vfb_pin [pin m6.$c B]
+
+    # p4 takes v_i on its outer side, so that m7 drains into dif through its
+    # strap and no dif wire comes near v_i.
     set s1 [pin p3.$c L]; stack {*}$s1
-    set s2 [pin p4.$c L]; stack {*}$s2
+    set dif [pin p4.$c R]; stack {*}$dif
     set g_ps [pin p3.$c R]; stack {*}$g_ps
-    set vi_ps [pin p4.$c R]
+    set vi_ps [pin p4.$c L]
     set p [pin m8.$c L]; m2v [lindex $p 0] $y(t3) [lindex $p 1]; via1 [lindex $p 0] $y(t3)
-    set fbn [pin i1p.$c T]; stack {*}$fbn
     net $y(fb) [list [pin m8.$c B] [pin i1p.$c R]] [list [lx 18.0]]
-    net $y(fbn) [list [pin m7.$c T]] [list [lindex $fbn 0]]
+
+    # m1 fences between the p4 dif contact and the gate contacts of m7,
+    # vss from m8's source below the strap and vdd from n1 above it
+    m1strap 12.4 [expr {$y(ps1) - 0.84}] 12.7 [expr {$y(ps1) + 0.6}]
+    m1strap 12.4 [expr {$y(ps1) + 1.38}] 12.7 $y(n1)
+
+    # fb_n stays on m2 below the n1 rail, and its column stands between the
+    # output mirror fingers, so that neither runs along a dif line.
+    set gate [pin m7.$c T]
+    set fbn [pin i1p.$c T]
+    rect m2 [lindex $gate 0] [expr {[lindex $gate 1] - 0.1}] [lindex $fbn 0] [expr {[lindex $gate 1] + 0.1}]
+    m2v [lindex $fbn 0] [lindex $fbn 1] [lindex $gate 1]
+    set fbn_column [lx 22.5]
+    stack $fbn_column [lindex $gate 1]
 
     # output mirror
     set xs {6.0 8.0 10.0 12.0 14.6}
@@ -137,17 +152,23 @@ proc draw_cell {k side} {
     net $y(c2a) [list $g_sw] [list [lx 8.89]]
     net $y(c2a) [list $d2_sw] [list [lx 17.0]]
     net $y(c2b) [list $fb_sw] [list [lx 18.0]]
-    net $y(c2c) [list $fbn_sw] [list [lindex $fbn 0]]
+    net $y(c2c) [list $fbn_sw] [list $fbn_column]
     m4v [lx 4.81] $y(park) [expr {$side eq "a" ? $y(mp2) : $y(mp4)}]
     m4v [lx 8.89] $y(c2a) [expr {$side eq "a" ? $y(mp2) : $y(mp5)}]
     m4v [lx 17.0] $y(c2a) $y(d2)
     m4v [lx 18.0] $y(c2b) $y(fb)
-    m4v [lindex $fbn 0] $y(c2c) $y(top)
+    m4v $fbn_column $y(c2c) $y(top)
     m4v [lx 12.89] $y(cmp) $y(top)
     m4v [lindex $s1 0] $y(ps1) [expr {$side eq "a" ? $y(mp0) : $y(mp3)}]
-    m4v [lindex $s2 0] $y(ps1) [expr {$side eq "a" ? $y(mp1) : $y(mp4)}]
+
+    # dif climbs beside p4 to the diffusor row, then on to the mirror drains
+    m4v [lindex $dif 0] $y(ps1) $y(dif)
+    via3 [lindex $dif 0] $y(dif)
+    m4v [lx 10.31] $y(dif) [expr {$side eq "a" ? $y(mp1) : $y(mp4)}]
+    via3 [lx 10.31] $y(dif)
+
     set ::vi_ps $vi_ps
-    set ::ports($c) [list [lindex $fbn 0] [lx 12.89]]
+    set ::ports($c) [list $fbn_column [lx 12.89]]
     set ::mirror 0
     set ::origin 0.0
 }
@@ -180,6 +201,28 @@ proc draw_m1_rows {} {
         }
     }
     rect m1 [expr {20.25 - $::m1_length / 2.0 + 0.02}] [expr {$y(vc) - 0.115}] [expr {222.75 + $::m1_length / 2.0 - 0.02}] [expr {$y(vc) + 0.115}]
+}
+
+# dif line of the mirror rows, on m2 for 3 um under every fb_n column
+proc dif_track {level points column} {
+    set xs [link $level {*}$points]
+    via3 $column $level
+    lappend xs $column
+    set from [tcl::mathfunc::min {*}$xs]
+    set to [tcl::mathfunc::max {*}$xs]
+    set hops {}
+    foreach c [array names ::ports] {
+        set x [lindex $::ports($c) 0]
+        if {$x > $from && $x < $to} {lappend hops $x}
+    }
+    foreach x [lsort -real $hops] {
+        track $level [list $from [expr {$x - 1.5}]]
+        via2 [expr {$x - 1.5}] $level
+        via2 [expr {$x + 1.5}] $level
+        rect m2 [expr {$x - 1.5}] [expr {$level - 0.1}] [expr {$x + 1.5}] [expr {$level + 0.1}]
+        set from [expr {$x + 1.5}]
+    }
+    track $level [list $from $to]
 }
 
 # The mirror pairs run a1 a2 b1 b2 b2 b1 a2 a1 in each group, between the
@@ -225,11 +268,11 @@ proc draw_mirror_rows {} {
         set ga2 [pin mp.$k.9 B]
         set gb [pin mp.$k.7 B]
         net $y(mp0) [dict get $drains a1] [list [expr {$x0 + 7.11}]]
-        net $y(mp1) [dict get $drains a2] [list [expr {$x0 + 10.31}]]
+        dif_track $y(mp1) [dict get $drains a2] [expr {$x0 + 10.31}]
         net $y(mp2) [list $ga1 $ga2] [list [expr {$x0 + 8.89}]]
         net $y(mp2) [dict get $drains a5] [list [expr {$x0 + 4.81}]]
         net $y(mp3) [dict get $drains b1] [list [expr {$x0 + 54 - 7.11}]]
-        net $y(mp4) [dict get $drains b2] [list [expr {$x0 + 54 - 10.31}]]
+        dif_track $y(mp4) [dict get $drains b2] [expr {$x0 + 54 - 10.31}]
         net $y(mp4) [dict get $drains b5] [list [expr {$x0 + 54 - 4.81}]]
         net $y(mp5) [list $gb] [list [expr {$x0 + 54 - 8.89}]]
     }
@@ -273,6 +316,97 @@ proc draw_core_devices {} {
     net $y(va) [list [pin xt1 B] [list [lindex $out 0] $y(va)]]
 }
 
+# Diffusor i sits halfway between the output cascodes of cells i - 1 and i,
+# at a group's edge or centre in the output mirror row. The dif lines run
+# below the row's pins and straps, away from cmp, and v_h runs over the
+# mirror's lower dummy row, clear of the digital lines. Both fb_n columns of
+# a group cross the dif row beside its centre diffusor, where the dif lines
+# drop to m2 under a vdd plate on m3. A dif line and its own fb_n close a
+# capacitive loop around the cell's comparator, which at 0.5 fF slowed the
+# whole-circuit transients many times over.
+proc draw_lateral {} {
+    global y width
+    for {set i 0} {$i < 9} {incr i} {
+        place xx$i pfet 4 1 [expr {13.5 + 27.0 * $i}] $y(ps2)
+        lappend gates [pin xx$i T]
+        foreach side {L R} {
+            set p [pin xx$i $side]
+            m2v {*}$p $y(dif)
+            set end($i$side) [lindex $p 0]
+        }
+    }
+    link $y(vh) {*}$gates
+    track $y(vh) [list 1.5 [expr {$width - 1.5}]]
+
+    # vdd plates over the centre diffusors
+    for {set k 0} {$k < 4} {incr k} {
+        set first [lindex $::ports([expr {2 * $k}]) 0]
+        set second [lindex $::ports([expr {2 * $k + 1}]) 0]
+        rect m3 [expr {$first - 1.61}] [expr {$y(dif) - 1.0}] [expr {$second + 1.61}] [expr {$y(dif) + 3.6}]
+    }
+
+    # dif lines, with the m2 part from the hop under the plate to the centre
+    # diffusor, and an m2 strip on the n1 rail beneath that screens it from
+    # the fb_n line at m7
+    for {set c 0} {$c < 8} {incr c} {
+        set column [lindex $::ports($c) 0]
+        if {$c % 2} {
+            set near $end(${c}R); set far $end([expr {$c + 1}]L); set s 1
+        } else {
+            set near $end([expr {$c + 1}]L); set far $end(${c}R); set s -1
+        }
+        set hop [expr {$column + 2.2 * $s}]
+        via2 $far $y(dif)
+        via2 $hop $y(dif)
+        track $y(dif) [list $far $hop]
+        net_label dif$c m3 [expr {($far + $hop) / 2.0}] $y(dif)
+        rect m2 $hop [expr {$y(dif) - 0.1}] $near [expr {$y(dif) + 0.1}]
+        set tie [expr {$column + 1.2 * $s}]
+        via2 $tie [expr {$y(dif) - 0.8}]
+        m2v $tie $y(n1) [expr {$y(dif) - 0.8}]
+        via1 $tie $y(n1)
+        rect m2 $hop [expr {$y(n1) - 0.1}] $near [expr {$y(n1) + 0.1}]
+    }
+    via2 $end(0L) $y(dif)
+    via2 $end(8R) $y(dif)
+    draw_ghost ghost_l 0.0 0 $end(0L)
+    draw_ghost ghost_r [expr {$width - $::pitch}] 1 $end(8R)
+}
+
+# ghost node at the left end, mirrored for the right
+proc draw_ghost {node origin mirror end} {
+    global y
+    set ::origin $origin
+    set ::mirror $mirror
+    place $node.cas1 pfet 4 1 11.5 $y(ps2)
+    place $node.cas2 pfet 4 1 9.5 $y(ps2)
+    place $node.feed pfet 3 6 5.0 $y(ps2)
+    lappend ::pcas_all [pin $node.cas1 B] [pin $node.cas2 B]
+
+    # shared cascode drain, down to the tie below the nwell
+    m1strap 10.03 [expr {$y(ps2) - 0.16}] 10.97 [expr {$y(ps2) + 0.16}]
+    via1 [lx 10.5] $y(ps2)
+    m2v [lx 10.5] $y(t3) $y(ps2)
+    via1 [lx 10.5] $y(t3)
+
+    # ghost node, from the end diffusor over the cascodes to the feed
+    m1strap 12.03 [expr {$y(ps2) - 0.16}] 12.45 [expr {$y(ps2) + 0.16}]
+    m1strap 8.03 [expr {$y(ps2) - 0.16}] 8.45 [expr {$y(ps2) + 0.16}]
+    set p [pin $node.cas2 L]
+    link $y(dif) $p
+    track $y(dif) [list [lindex $p 0] $end]
+    net_label $node m3 [expr {([lindex $p 0] + $end) / 2.0}] $y(dif)
+
+    # feed from the second cell's mirror gate, source on the edge tie
+    m1strap 0.75 [expr {$y(ps2) - 0.5}] 1.97 [expr {$y(ps2) + 0.5}]
+    lassign [pin $node.feed T] x gate
+    stack $x $gate
+    m4v $x $gate $y(feed)
+    net $y(feed) {} [list $x [lx [expr {[group_x 0] + $::pitch - 8.89}]]]
+    set ::origin 0.0
+    set ::mirror 0
+}
+
 # ties
 proc draw_ties {} {
     global y width
@@ -308,6 +442,7 @@ for {set k 0} {$k < 4} {incr k} {
 draw_m1_rows
 draw_mirror_rows
 draw_core_devices
+draw_lateral
 
 # v_i, with its port for the trim dac on the damping capacitor's top plate
 for {set c 0} {$c < 8} {incr c} {
@@ -346,6 +481,7 @@ port_label v_tail m2 {*}$vtail
 port_label v_ref m3 2.0 $y(vref)
 port_label cal m3 2.0 $y(cal)
 port_label wta_rst m2 {*}$wta_rst
+port_label v_h m3 2.0 $y(vh)
 
 gds write build/layout/wta_core.gds
 quit -noprompt

@@ -13,6 +13,7 @@ module jerwin_model (
     input  logic        wta_rst,
     input  logic        thr_low,
     input  logic        hyst_en,
+    input  logic [1:0]  ex_sel,
     input  logic [31:0] code,
     output logic [7:0]  flag
 );
@@ -32,13 +33,16 @@ module jerwin_model (
     real fb_na;
     real flag_fall_ns;
     real step_ns;
+    real lambda_01;
+    real lambda_10;
+    real lambda_11;
 
     real offset [8];
     real weight [32];
     real sink   [8];
 
     bit  loaded;
-    bit  have_scalar [13];
+    bit  have_scalar [16];
     bit  have_offset [8];
     bit  have_weight [32];
     bit  have_sink   [8];
@@ -49,6 +53,8 @@ module jerwin_model (
     real comp   [8];
     real charge [8];
     real target [8];
+    real reached_na [8];
+    real feedback_na [8];
     bit  settled;
 
     function automatic real sensor(int k);
@@ -80,11 +86,102 @@ module jerwin_model (
         return sensor(k) * (1.0 - offset[k] / 100.0);
     endfunction
 
-    // net current into v_i, with the feedback into a flagged cell
+    // lateral excitation: space constant of the selected strength
+    function automatic real space_constant();
+        case (ex_sel)
+            2'b01:   return lambda_01;
+            2'b10:   return lambda_10;
+            2'b11:   return lambda_11;
+            default: return 0.0;
+        endcase
+    endfunction
+
+    // Diffusion line: node 0 and node 9 are the ghosts beyond the ends, and
+    // cell k is node k + 1. A cell node has a conductance of 1 down through
+    // its output cascode and lambda to each neighbour. A ghost has 2 down,
+    // lambda to its end cell alone, and is fed by 1.6 times the input of the
+    // second cell from its end.
+    localparam int  NODES      = 10;
+    localparam real GHOST_FEED = 1.6;
+    localparam real GHOST_DOWN = 2.0;
+
+    real feed [NODES];
+    real node [NODES];
+
+    function automatic bit is_ghost(int j);
+        return j == 0 || j == NODES - 1;
+    endfunction
+
+    function automatic real down(int j);
+        return is_ghost(j) ? GHOST_DOWN : 1.0;
+    endfunction
+
+    function automatic real neighbours(int j);
+        return is_ghost(j) ? 1.0 : 2.0;
+    endfunction
+
+    // Node voltages from the current balance of every node,
+    //   (down(j) + lambda neighbours(j)) u(j) - lambda u(j-1) - lambda u(j+1) = feed(j),
+    // by elimination along the line and substitution back. Once u(j-1) is
+    // eliminated, u(j) = carry(j) + ratio(j) u(j+1).
+    task automatic diffuse(real lambda);
+        real ratio [NODES];
+        real carry [NODES];
+        real pivot;
+
+        for (int j = 0; j < NODES; j++) begin
+            pivot = down(j) + lambda * neighbours(j);
+            carry[j] = feed[j];
+            if (j > 0) begin
+                pivot    -= lambda * ratio[j - 1];
+                carry[j] += lambda * carry[j - 1];
+            end
+            ratio[j] = lambda / pivot;
+            carry[j] = carry[j] / pivot;
+        end
+
+        node[NODES - 1] = carry[NODES - 1];
+        for (int j = NODES - 2; j >= 0; j--)
+            node[j] = carry[j] + ratio[j] * node[j + 1];
+    endtask
+
+    // The current that reaches v_i is the cell node's current down its
+    // cascode. The feedback enters the diffusion node, not the mirror gate,
+    // so it feeds no ghost.
+    task automatic spread();
+        real lambda = space_constant();
+
+        // diffusors off: every cell keeps its own currents
+        if (lambda == 0.0) begin
+            for (int k = 0; k < 8; k++) begin
+                reached_na[k] = mirror[k];
+                feedback_na[k] = flag[k] === 1'b1 ? fb_na : 0.0;
+            end
+            return;
+        end
+
+        feed[0]         = GHOST_FEED * mirror[1];
+        feed[NODES - 1] = GHOST_FEED * mirror[6];
+        for (int k = 0; k < 8; k++)
+            feed[k + 1] = mirror[k];
+        diffuse(lambda);
+        for (int k = 0; k < 8; k++)
+            reached_na[k] = down(k + 1) * node[k + 1];
+
+        feed[0]         = 0.0;
+        feed[NODES - 1] = 0.0;
+        for (int k = 0; k < 8; k++)
+            feed[k + 1] = flag[k] === 1'b1 ? fb_na : 0.0;
+        diffuse(lambda);
+        for (int k = 0; k < 8; k++)
+            feedback_na[k] = down(k + 1) * node[k + 1];
+    endtask
+
+    // net current into v_i, with the feedback of a flagged cell
     function automatic real drive_na(int k);
-        real total = mirror[k] - dac_na(k);
-        if (hyst_en === 1'b1 && flag[k] === 1'b1)
-            total += fb_na;
+        real total = reached_na[k] - dac_na(k);
+        if (hyst_en === 1'b1)
+            total += feedback_na[k];
         return total;
     endfunction
 
@@ -118,6 +215,7 @@ module jerwin_model (
         real lead;
         int  held;
 
+        spread();
         for (int k = 0; k < 8; k++) begin
             drive[k] = drive_na(k);
             if (drive[k] > strongest)
@@ -215,7 +313,7 @@ module jerwin_model (
         end
     end
 
-    always @(in0, in1, in2, in3, in4, in5, in6, in7, cal, wta_rst, thr_low, hyst_en, code, loaded)
+    always @(in0, in1, in2, in3, in4, in5, in6, in7, cal, wta_rst, thr_low, hyst_en, ex_sel, code, loaded)
         if (loaded)
             settled = 1'b0;
 
@@ -287,7 +385,7 @@ module jerwin_model (
     endfunction
 
     // scalar parameters, in file order
-    localparam int SCALARS = 13;
+    localparam int SCALARS = 16;
 
     function automatic string scalar_name(int index);
         case (index)
@@ -303,7 +401,10 @@ module jerwin_model (
             9: return "flag_fall_ns";
             10: return "step_ns";
             11: return "takeover_fc";
-            default: return "tau_fall_us";
+            12: return "tau_fall_us";
+            13: return "lambda_01";
+            14: return "lambda_10";
+            default: return "lambda_11";
         endcase
     endfunction
 
@@ -321,7 +422,10 @@ module jerwin_model (
             9: flag_fall_ns  = value;
             10: step_ns      = value;
             11: takeover_fc  = value;
-            default: tau_fall_us = value;
+            12: tau_fall_us  = value;
+            13: lambda_01    = value;
+            14: lambda_10    = value;
+            default: lambda_11 = value;
         endcase
     endtask
 
@@ -339,7 +443,7 @@ module jerwin_model (
         string  second;
         string  third;
         string  extra;
-        bit     seen_scalar [13];
+        bit     seen_scalar [16];
         bit     seen_offset [8];
         bit     seen_weight [32];
         bit     seen_sink   [8];
@@ -441,6 +545,8 @@ module jerwin_model (
             $fatal(1, "params %s: time constants and step must be positive", path);
         if (takeover_fc <= 0.0)
             $fatal(1, "params %s: takeover_fc must be positive", path);
+        if (lambda_01 < 0.0 || lambda_10 < 0.0 || lambda_11 < 0.0)
+            $fatal(1, "params %s: lambda_01, lambda_10 and lambda_11 must not be negative", path);
         if (thr_share <= 0.0 || thr_share >= 0.5 || thr_low_share <= 0.0 || thr_low_share >= thr_share)
             $fatal(1, "params %s: thresholds must satisfy 0 < thr_low_share < thr_share < 0.5", path);
         if (flag_fall_ns <= step_ns)

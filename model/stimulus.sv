@@ -28,6 +28,7 @@ module stimulus;
         .wta_rst (wta_rst),
         .thr_low (thr_low),
         .hyst_en (hyst_en),
+        .ex_sel  (2'b00),
         .code    (code),
         .flag    (flag)
     );

@@ -3,11 +3,13 @@ module jerwin_cal (
     input  logic        rst_n,
     input  logic [7:0]  flag,
     input  logic        hyst_req,
+    input  logic [1:0]  ex_req,
     output logic [31:0] code,
     output logic        cal,
     output logic        wta_rst,
     output logic        thr_low,
     output logic        hyst_en,
+    output logic [1:0]  ex_sel,
     output logic        done,
     output logic        range_err,
     output logic        stall_err
@@ -19,7 +21,7 @@ module jerwin_cal (
     logic [1:0]      misses;
     logic [7:0]      flag_q;
     logic            sampled;
-    logic            hyst_ok;
+    logic            normal;
 
     logic [2:0]      winner;
     logic [7:0][2:0] next_history;
@@ -32,9 +34,10 @@ module jerwin_cal (
     // network is held in reset while clk is low and decides while it is high
     assign wta_rst = cal & ~clk;
 
-    // no hysteresis until one clock after cal falls, so the last
-    // calibration winner is not locked in
-    assign hyst_en = hyst_req & hyst_ok;
+    // no hysteresis or lateral excitation until one clock after cal falls,
+    // so the last calibration winner is not locked in
+    assign hyst_en = hyst_req & normal;
+    assign ex_sel  = ex_req & {2{normal}};
 
     // end of decision window. sampled holds off the controller until the
     // first falling edge after reset, because flag_q is not a decision before it
@@ -85,9 +88,9 @@ module jerwin_cal (
             range_err <= 1'b0;
             stall_err <= 1'b0;
             thr_low   <= 1'b0;
-            hyst_ok   <= 1'b0;
+            normal    <= 1'b0;
         end else begin
-            hyst_ok <= ~cal;
+            normal <= ~cal;
 
             // no flag
             // The lowered threshold goes with the stall, because in normal

@@ -1,15 +1,17 @@
 * jerwin input mirror, one per cell
 
-.subckt input_mirror vdd vss pin v_i v_pcas v_ncas v_ref cal cal_n
+.subckt input_mirror vdd vss pin v_i v_pcas v_ncas v_ref cal cal_n dif g
 
 * matched pair
 * 72 um2 each keeps the pair near 1% of current sigma in weak inversion.
 xp1 s1 g vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xp2 s2 g vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp2 dif g vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=12 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * wide-swing cascodes
+* The output cascode's source is the diffusion node of the lateral network,
+* and the output cascode is that network's vertical element.
 xp3 g v_pcas s1 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp4 v_i v_pcas s2 vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; short, small drain on v_i
+xp4 v_i v_pcas dif vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; short, small drain on v_i
 
 * input cascode
 * The pin capacitance sits below this common gate, not on the mirror gate,

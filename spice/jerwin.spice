@@ -10,13 +10,15 @@
 + code0_0 code0_1 code0_2 code0_3 code1_0 code1_1 code1_2 code1_3 code2_0
 + code2_1 code2_2 code2_3 code3_0 code3_1 code3_2 code3_3 code4_0 code4_1
 + code4_2 code4_3 code5_0 code5_1 code5_2 code5_3 code6_0 code6_1 code6_2
-+ code6_3 code7_0 code7_1 code7_2 code7_3
++ code6_3 code7_0 code7_1 code7_2 code7_3 ex_sel0 ex_sel1
 
-xbias vdd vss ibias iref v_pcas v_ncas v_tail v_thr v_dac bias_gen
+xbias vdd vss ibias iref v_pcas v_ncas v_tail v_thr v_dac ex_sel0 ex_sel1 v_h
++ bias_gen
 
 xcore vdd vss in0 in1 in2 in3 in4 in5 in6 in7 v_i0 v_i1 v_i2 v_i3 v_i4 v_i5
 + v_i6 v_i7 cmp0 cmp1 cmp2 cmp3 cmp4 cmp5 cmp6 cmp7 fb_n0 fb_n1 fb_n2 fb_n3
-+ fb_n4 fb_n5 fb_n6 fb_n7 iwin ibias v_pcas v_ncas v_tail iref cal wta_rst wta_core
++ fb_n4 fb_n5 fb_n6 fb_n7 iwin ibias v_pcas v_ncas v_tail iref cal wta_rst v_h
++ wta_core
 
 * trim dacs, beside their cells
 xdac0 vdd vss v_i0 v_dac code0_0 code0_1 code0_2 code0_3 trim_dac

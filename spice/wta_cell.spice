@@ -1,6 +1,6 @@
 * jerwin winner-take-all cell
 
-.subckt wta_cell vdd vss v_i v_c cmp iwin v_fb fb_n
+.subckt wta_cell vdd vss v_i v_c cmp iwin v_fb fb_n dif
 
 * lazzaro pair
 * M1 is two 8 um2 fingers, as drawn. Its eight gates are most of C(v_c),
@@ -28,11 +28,13 @@ xm4c cmp d2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8
 xm5 iwin d2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * excitatory feedback, one 5 nA unit of the bias master
-* The source is steered, never stopped. Left floating, its drain would charge
-* to vdd and kick the winner's v_i as the switch closes, which starts a
-* relaxation oscillation with the hysteresis loop.
+* It enters the diffusion node above the output cascode, so that the lateral
+* network spreads it as it spreads the input. The source is steered, never
+* stopped. Left floating, its drain would charge to vdd and kick the winner's
+* input as the switch closes, which starts a relaxation oscillation with the
+* hysteresis loop.
 xm6 f v_fb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm7 v_i fb_n f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm7 dif fb_n f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm8 vss fb f vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xi1p fb fb_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xi1n fb fb_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

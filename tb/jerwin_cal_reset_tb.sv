@@ -3,17 +3,19 @@
 module jerwin_cal_reset_tb;
 
     localparam real PERIOD = 200_000.0;
-    localparam int  WIDTH  = 39;
+    localparam int  WIDTH  = 41;
 
     logic        clk;
     logic        rst_n;
     logic        hyst_req;
+    logic [1:0]  ex_req;
     logic [7:0]  flag;
     logic [31:0] code;
     logic        cal;
     logic        wta_rst;
     logic        thr_low;
     logic        hyst_en;
+    logic [1:0]  ex_sel;
     logic        done;
     logic        range_err;
     logic        stall_err;
@@ -27,28 +29,32 @@ module jerwin_cal_reset_tb;
         .rst_n     (rst_n),
         .flag      (flag),
         .hyst_req  (hyst_req),
+        .ex_req    (ex_req),
         .code      (code),
         .cal       (cal),
         .wta_rst   (wta_rst),
         .thr_low   (thr_low),
         .hyst_en   (hyst_en),
+        .ex_sel    (ex_sel),
         .done      (done),
         .range_err (range_err),
         .stall_err (stall_err)
     );
 
-    assign outputs = {code, cal, wta_rst, thr_low, hyst_en, done, range_err, stall_err};
+    assign outputs = {code, cal, wta_rst, thr_low, hyst_en, ex_sel, done, range_err, stall_err};
 
     function automatic string output_name(int index);
         case (index)
-            6: return "cal";
-            5: return "wta_rst";
-            4: return "thr_low";
-            3: return "hyst_en";
+            8: return "cal";
+            7: return "wta_rst";
+            6: return "thr_low";
+            5: return "hyst_en";
+            4: return "ex_sel[1]";
+            3: return "ex_sel[0]";
             2: return "done";
             1: return "range_err";
             0: return "stall_err";
-            default: return $sformatf("code[%0d]", index - 7);
+            default: return $sformatf("code[%0d]", index - 9);
         endcase
     endfunction
 
@@ -64,11 +70,12 @@ module jerwin_cal_reset_tb;
         forever #(PERIOD / 2) clk = ~clk;
     end
 
-    // flag and hyst_req stay unknown throughout
+    // flag, hyst_req and ex_req stay unknown throughout
     initial begin
         rst_n    = 1'bx;
         flag     = 'x;
         hyst_req = 1'bx;
+        ex_req   = 'x;
         unknown  = '0;
 
         #(PERIOD / 20) rst_n = 1'b0;

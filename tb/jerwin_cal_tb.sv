@@ -8,41 +8,47 @@ module jerwin_cal_tb;
     logic        clk;
     logic        rst_n;
     logic        hyst_req;
+    logic [1:0]  ex_req;
     logic [7:0]  flag;
     logic [31:0] code;
     logic        cal;
     logic        wta_rst;
     logic        thr_low;
     logic        hyst_en;
+    logic [1:0]  ex_sel;
     logic        done;
     logic        range_err;
     logic        stall_err;
-    real         sensor;
+    real         sensor [8];
 
     string       cases;
+    string       strengths;
 
     jerwin_cal dut (
         .clk       (clk),
         .rst_n     (rst_n),
         .flag      (flag),
         .hyst_req  (hyst_req),
+        .ex_req    (ex_req),
         .code      (code),
         .cal       (cal),
         .wta_rst   (wta_rst),
         .thr_low   (thr_low),
         .hyst_en   (hyst_en),
+        .ex_sel    (ex_sel),
         .done      (done),
         .range_err (range_err),
         .stall_err (stall_err)
     );
 
     jerwin_model network (
-        .in0 (sensor), .in1 (sensor), .in2 (sensor), .in3 (sensor),
-        .in4 (sensor), .in5 (sensor), .in6 (sensor), .in7 (sensor),
+        .in0 (sensor[0]), .in1 (sensor[1]), .in2 (sensor[2]), .in3 (sensor[3]),
+        .in4 (sensor[4]), .in5 (sensor[5]), .in6 (sensor[6]), .in7 (sensor[7]),
         .cal     (cal),
         .wta_rst (wta_rst),
         .thr_low (thr_low),
         .hyst_en (hyst_en),
+        .ex_sel  (ex_sel),
         .code    (code),
         .flag    (flag)
     );
@@ -148,6 +154,7 @@ module jerwin_cal_tb;
     logic [7:0]  decision;
     logic        decision_thr_low;
     logic        hyst_mid;
+    logic [1:0]  ex_mid;
     logic [31:0] code_before;
     logic        cal_before;
     logic        done_before;
@@ -200,6 +207,7 @@ module jerwin_cal_tb;
         decision_thr_low = thr_low;
         #1;
         hyst_mid    = hyst_en;
+        ex_mid      = ex_sel;
         code_before = code;
         cal_before  = cal;
         done_before = done;
@@ -252,8 +260,10 @@ module jerwin_cal_tb;
     task automatic start(input string name);
         rst_n    = 1'b0;
         hyst_req = 1'b1;
-        network.load({cases, "/network.params,", cases, "/", name, ".params"});
-        sensor = network.level_na;
+        ex_req   = 2'b00;
+        network.load({cases, "/network.params,", strengths, ",", cases, "/", name, ".params"});
+        for (int k = 0; k < 8; k++)
+            sensor[k] = network.level_na;
         @(posedge clk);
         @(posedge clk);
         #(PERIOD / 4) rst_n = 1'b1;
@@ -462,12 +472,163 @@ module jerwin_cal_tb;
         close_case();
     endtask
 
+    // ex_sel while cal is high, watched through the excitation cases
+    integer ex_during_cal = 0;
+
+    always @(ex_sel)
+        if (cal !== 1'b0 && ex_sel !== 2'b00)
+            ex_during_cal++;
+
+    // the clock in which cal fell, then the one after it
+    task automatic excitation_handover(input logic [1:0] wanted);
+        @(negedge clk);
+        #1;
+        require(ex_sel === 2'b00, $sformatf("ex_sel %b in the clock in which cal fell, ex_req %b", ex_sel, ex_req));
+
+        @(posedge clk);
+        #1;
+        require(ex_sel === wanted, $sformatf("ex_sel %b one clock after cal fell, ex_req %b", ex_sel, ex_req));
+    endtask
+
+    // no lateral excitation until the clock after cal falls
+    task automatic excitation();
+        logic [1:0] request;
+
+        open_case("excitation");
+        start("moving");
+        ex_req    = 2'b11;
+        ex_during_cal = 0;
+        #1;
+        require(ex_sel === 2'b00, $sformatf("ex_sel %b after reset with ex_req 11", ex_sel));
+        while (running()) begin
+            step();
+            require(ex_mid === 2'b00, $sformatf("clock %0d: ex_sel %b in the decision window during calibration",
+                                                clocks, ex_mid));
+            require(ex_sel === 2'b00, $sformatf("clock %0d: ex_sel %b at the rising edge, cal was %b",
+                                                clocks, ex_sel, cal_before));
+        end
+        require(done === 1'b1 && cal === 1'b0, outcome());
+        require(code === 32'h1111_1111, $sformatf("code %h after calibration with ex_req 11", code));
+        excitation_handover(2'b11);
+
+        // follows ex_req from here on, within a clock and across its edges
+        for (int i = 0; i < 8; i++) begin
+            request = 2'(i);
+            #(PERIOD / 8) ex_req = request;
+            #1;
+            require(ex_sel === request, $sformatf("ex_sel %b with ex_req %b, %0d clocks after cal fell",
+                                                  ex_sel, request, i + 1));
+            @(posedge clk);
+            #1;
+            require(ex_sel === request, $sformatf("ex_sel %b at the rising edge with ex_req %b, %0d clocks after cal fell",
+                                                  ex_sel, request, i + 2));
+        end
+        require(ex_during_cal == 0, $sformatf("ex_sel raised %0d times while cal was high", ex_during_cal));
+        close_case();
+    endtask
+
+    // rst_n in normal operation with the excitation on, then a full calibration
+    task automatic excitation_reset();
+        open_case("excitation_reset");
+        start("moving");
+        ex_req        = 2'b11;
+        ex_during_cal = 0;
+        while (running())
+            step();
+        require(done === 1'b1 && cal === 1'b0, outcome());
+        excitation_handover(2'b11);
+
+        #(PERIOD / 4) rst_n = 1'b0;
+        #1;
+        require(ex_sel === 2'b00 && hyst_en === 1'b0 && cal === 1'b1,
+            $sformatf("in reset: ex_sel %b hyst_en %b cal %b", ex_sel, hyst_en, cal));
+
+        // held over a whole clock
+        @(negedge clk);
+        #1;
+        require(ex_sel === 2'b00, $sformatf("in reset, clock low: ex_sel %b", ex_sel));
+        @(posedge clk);
+        #1;
+        require(ex_sel === 2'b00, $sformatf("in reset, clock high: ex_sel %b", ex_sel));
+
+        #(PERIOD / 4) rst_n = 1'b1;
+        clear_history();
+        while (running()) begin
+            step();
+            require(ex_mid === 2'b00 && ex_sel === 2'b00,
+                $sformatf("clock %0d after the reset: ex_sel %b in the decision window, %b at the rising edge",
+                          clocks, ex_mid, ex_sel));
+        end
+        require(done === 1'b1 && range_err === 1'b0 && stall_err === 1'b0, outcome());
+        require(code === 32'h1111_1111, $sformatf("code %h after calibration following the reset", code));
+        excitation_handover(2'b11);
+        require(ex_during_cal == 0, $sformatf("ex_sel raised %0d times while cal was high", ex_during_cal));
+        close_case();
+    endtask
+
+    // an isolated input at 22 nA against a pair at 20 nA, the rest at 10 nA
+    task automatic region_inputs(input integer isolated, input integer pair);
+        for (int k = 0; k < 8; k++)
+            sensor[k] = 10.0;
+        sensor[isolated] = 22.0;
+        sensor[pair]     = 20.0;
+        sensor[pair + 1] = 20.0;
+    endtask
+
+    // The network runs on with no reset once cal is low, so each strength
+    // is given settling clocks and then read at two rising edges.
+    localparam int REGION_CLOCKS = 5;
+
+    task automatic region_flags(input logic [1:0] strength, input logic [7:0] allowed, input string placement);
+        logic [7:0] first;
+
+        ex_req = strength;
+        repeat (REGION_CLOCKS) @(posedge clk);
+        first = flag;
+        @(posedge clk);
+        require(flag === first, $sformatf("%s, ex_sel %b: flags %b then %b a clock later",
+                                          placement, ex_sel, first, flag));
+        require(ex_sel === strength, $sformatf("%s: ex_sel %b with ex_req %b", placement, ex_sel, strength));
+        require($countones(flag) == 1 && (flag & allowed) === flag,
+            $sformatf("%s, ex_sel %b: flags %b, one of %b expected", placement, ex_sel, flag, allowed));
+    endtask
+
+    // Hysteresis stays off, as in benches/excitation.sp, so each strength
+    // settles whatever the previous one flagged.
+    task automatic region_placement(input integer isolated, input integer pair);
+        string      placement = $sformatf("22 nA on cell %0d, 20 nA on cells %0d and %0d", isolated, pair, pair + 1);
+        logic [7:0] isolated_flag = 8'b1 << isolated;
+        logic [7:0] pair_flags    = 8'b11 << pair;
+
+        start("region");
+        hyst_req = 1'b0;
+        while (running())
+            step();
+        require(done === 1'b1 && cal === 1'b0, $sformatf("%s: %s", placement, outcome()));
+        region_inputs(isolated, pair);
+        region_flags(2'b11, pair_flags, placement);
+        region_flags(2'b00, isolated_flag, placement);
+        region_flags(2'b11, pair_flags, placement);
+    endtask
+
+    // the model with lateral excitation, lambda_11 from model/typical.params
+    task automatic region();
+        open_case("region");
+        region_placement(0, 4);
+        region_placement(3, 6);
+        close_case();
+    endtask
+
     initial begin
         rst_n    = 1'b0;
         hyst_req = 1'b1;
-        sensor   = 0.0;
+        ex_req   = 2'b00;
+        for (int k = 0; k < 8; k++)
+            sensor[k] = 0.0;
         if (!$value$plusargs("cases=%s", cases))
             $fatal(1, "no +cases=DIRECTORY given");
+        if (!$value$plusargs("strengths=%s", strengths))
+            $fatal(1, "no +strengths=PATH given");
 
         moving_winner();
         repeated_winner();
@@ -476,6 +637,9 @@ module jerwin_cal_tb;
         stall();
         range();
         mid_reset();
+        excitation();
+        excitation_reset();
+        region();
 
         open_case("flag_timing");
         case_failures = timing_failures;

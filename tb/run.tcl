@@ -7,7 +7,8 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 }
 
 set cases {
-    moving_winner repeated_winner hysteresis tie stall stall_threshold range reset flag_timing
+    moving_winner repeated_winner hysteresis tie stall stall_threshold range reset
+    excitation excitation_reset region flag_timing
 }
 
 proc fail {message} {
@@ -58,10 +59,28 @@ proc figure {output name} {
 file mkdir $dir
 set rtl [file join $root rtl jerwin_cal.sv]
 
+# space constants of the excitation strengths, from the typical parameters
+set typical [file join $root model typical.params]
+if {[catch {open $typical} channel]} {
+    fail "cannot read $typical"
+}
+set text [read $channel]
+close $channel
+set strengths [file join $dir strengths.params]
+set channel [open $strengths w]
+foreach name {lambda_01 lambda_10 lambda_11} {
+    set lines [regexp -all -inline -line "^$name \\S+\$" $text]
+    if {[llength $lines] != 1} {
+        fail "expected one $name line in $typical, found [llength $lines]"
+    }
+    puts $channel [lindex $lines 0]
+}
+close $channel
+
 # bench around the network model
 set bench [file join $dir jerwin_cal_tb.vvp]
 compile $bench [list $rtl [file join $root model jerwin_model.sv] [file join $root tb jerwin_cal_tb.sv]]
-set output [simulate $bench [file join $dir jerwin_cal_tb.log] +cases=[file join $root tests cases logic]]
+set output [simulate $bench [file join $dir jerwin_cal_tb.log] +cases=[file join $root tests cases logic] +strengths=$strengths]
 
 set lines [lsearch -all -inline -not -regexp [split $output \n] {^\s*$}]
 set results [dict create]

@@ -458,3 +458,59 @@ proc measure::net_capacitance_ff {path nets} {
     }
     return $total
 }
+
+# shares of the first and second neighbours on both sides of the centre,
+# each the mean of the two sides over the centre's current
+proc measure::neighbour_shares {currents centre} {
+    set count [llength $currents]
+    if {![string is integer -strict $centre] || $centre < 2 || $centre > $count - 3} {
+        return -code error "centre $centre needs two cells on each side of $count"
+    }
+    foreach current $currents {
+        number current $current
+        if {$current <= 0} {
+            return -code error "current $current does not reach its v_i"
+        }
+    }
+    set middle [lindex $currents $centre]
+    set shares {}
+    foreach distance {1 2} {
+        set left [lindex $currents [expr {$centre - $distance}]]
+        set right [lindex $currents [expr {$centre + $distance}]]
+        lappend shares [expr {($left + $right) / 2.0 / $middle}]
+    }
+    return $shares
+}
+
+# space constant of an unbounded line from its first neighbour's share,
+# a1 + 1/a1 = 2 + 1/lambda
+proc measure::space_constant {share} {
+    number share $share
+    if {$share <= 0 || $share >= 1} {
+        return -code error "share $share is not between 0 and 1"
+    }
+    return [expr {$share / pow(1.0 - $share, 2)}]
+}
+
+# flags of one operating point: the single cell above the level, -1 for none,
+# -2 for more than one
+proc measure::lone_flag {levels level} {
+    number level $level
+    set flagged {}
+    set index 0
+    foreach value $levels {
+        number "flag $index" $value
+        if {$value > $level} {
+            lappend flagged $index
+        }
+        incr index
+    }
+    if {$index == 0} {
+        return -code error "no flags given"
+    }
+    switch [llength $flagged] {
+        0 {return -1}
+        1 {return [lindex $flagged 0]}
+        default {return -2}
+    }
+}

@@ -318,3 +318,38 @@ check_error measure.capacitance.no_capacitor {
 check_error measure.capacitance.missing_file {
     measure::net_capacitance_ff [file join $test_measure::netlists absent.spice] {a b}
 } "*couldn't open*"
+
+# neighbour shares and the space constant of a line
+namespace eval test_measure {
+    set kernel {}
+    foreach cell {0 1 2 3 4 5 6 7} {
+        lappend kernel [expr {20e-9 * pow(0.382, abs($cell - 3))}]
+    }
+}
+check measure.neighbour_shares.kernel {
+    lassign [measure::neighbour_shares $test_measure::kernel 3] first second
+    expr {abs($first - 0.382) < 1e-9 && abs($second - 0.382 * 0.382) < 1e-9}
+}
+check measure.neighbour_shares.left_larger {
+    lassign [measure::neighbour_shares {1 2 3 10 1 0.5 0.2 0.1} 3] first second
+    expr {abs($first - 0.2) < 1e-12 && abs($second - 0.125) < 1e-12}
+}
+check measure.neighbour_shares.right_larger {
+    lassign [measure::neighbour_shares {0.1 0.2 0.5 1 10 3 2 1} 4] first second
+    expr {abs($first - 0.2) < 1e-12 && abs($second - 0.125) < 1e-12}
+}
+check_error measure.neighbour_shares.edge {measure::neighbour_shares {1 2 3 4 5 6 7 8} 1} "*two cells on each side*"
+check_error measure.neighbour_shares.reversed {measure::neighbour_shares {1 2 -3 10 1 0.5 0.2 0.1} 3} "*does not reach*"
+check_error measure.neighbour_shares.garbled {measure::neighbour_shares {1 2 x 10 1 0.5 0.2 0.1} 3} "*not a finite number*"
+check measure.space_constant.settings {
+    expr {abs([measure::space_constant [expr {3 - sqrt(8)}]] - 0.25) < 1e-12
+        && abs([measure::space_constant [expr {2 - sqrt(3)}]] - 0.5) < 1e-12
+        && abs([measure::space_constant [expr {(3 - sqrt(5)) / 2}]] - 1.0) < 1e-12}
+}
+check_error measure.space_constant.whole {measure::space_constant 1} "*not between 0 and 1*"
+check_error measure.space_constant.nan {measure::space_constant nan} "*not a finite number*"
+check measure.lone_flag.one {expr {[measure::lone_flag {0 0 1.8 0.1} 0.9] == 2}}
+check measure.lone_flag.two {expr {[measure::lone_flag {1.8 0 0 1.7} 0.9] == -2}}
+check measure.lone_flag.none {expr {[measure::lone_flag {0 0.2 0.1 0} 0.9] == -1}}
+check_error measure.lone_flag.empty {measure::lone_flag {} 0.9} "*no flags*"
+check_error measure.lone_flag.garbled {measure::lone_flag {0 1.8 nan} 0.9} "*not a finite number*"

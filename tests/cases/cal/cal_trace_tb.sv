@@ -33,11 +33,13 @@ module cal_trace_tb;
         .rst_n     (rst_n),
         .flag      (flag),
         .hyst_req  (hyst_req),
+        .ex_req    (2'b00),
         .code      (code),
         .cal       (cal),
         .wta_rst   (wta_rst),
         .thr_low   (thr_low),
         .hyst_en   (hyst_en),
+        .ex_sel    (),
         .done      (done),
         .range_err (range_err),
         .stall_err (stall_err)

@@ -7,13 +7,17 @@ per-cell trim DAC, set by a start-up calibration, cancels the mismatch that
 would otherwise limit the resolution. It runs from the 1.8 V rail of the
 readout logic. The WTA core, the trim DAC, the winner comparator and the
 bias generator are each drawn in Magic and signed off alone; the macro that
-assembles them is not drawn yet.
+assembles them is not drawn yet. A lateral excitation mode (pins ex_sel0 and
+ex_sel1) spreads each input to its neighbours through PMOS diffusors on the
+input side, so that a region of active inputs can win against a single
+stronger input.
 
 ```
           vdd ─────────────┬───────────────────────────────┬──────────────┐
-                     ┌─────┴──────┐ v_pcas, v_fb (to vdd)   │              │
- ibias (sunk) ──────►│  bias_gen  │ v_ncas, v_tail, v_thr,  │              │
- iref (sourced) ────►│            │ v_dac, v_ref (to vss)   │              │
+                     ┌─────┴──────┐ v_pcas, v_fb, v_h       │              │
+ ibias (sunk) ──────►│  bias_gen  │ (to vdd), v_ncas,       │              │
+ iref (sourced) ────►│            │ v_tail, v_thr, v_dac,   │              │
+ ex_sel0, ex_sel1 ──►│            │ v_ref (to vss)          │              │
                      └─────┬──────┘                         │              │
                            │ bias lines to every cell       │              │
  in[i] (sunk) ──►┌─────────┴─────┐ i_in  ┌──────────┐ i_out ┌┴────────────┐ flag[i]
@@ -21,7 +25,9 @@ assembles them is not drawn yet.
  cal ───────────►│ common gate,  │  v_i  │ (Lazzaro │       │ + inverter  │◄─ thr_low
                  │ changeover,   │   ▲   │ M1, M2)  │◄──────┤  fb_n       │◄─ hyst_en
                  │ ref sink      │   │   └────┬─────┘  I_fb └─────────────┘
-                 └───────────────┘   │        └── v_c (40 nA tail, off while wta_rst) ── iwin
+                 └───────┬───────┘   │        └── v_c (40 nA tail, off while wta_rst) ── iwin
+ neighbours' ◄─diffusor──┘ dif       │
+ dif nodes     (gate v_h)            │
  code[i][3:0] ──────► trim_dac ──────┘
 ```
 
