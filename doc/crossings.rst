@@ -75,3 +75,40 @@ high supply. A negative start-up time means that the strongest input was
 flagged alone before the supply reached 90%. No block needed mending, so no
 crossing became a row. The resolution, ripple and function benches were not
 run at the crossings.
+
+Lateral excitation at the crossings
+-----------------------------------
+
+The excitation bench, which takes the operating points of the mode in one
+session, was run once at the same crossings with the blocks of commit
+295429d drawn and extracted, by ``make excitation-crossings``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - first neighbour's share at 01, 10 and 11
+     - region errors
+   * - ss_high_supply
+     - 0.181, 0.282, 0.410
+     - 0
+   * - ff_low_supply
+     - 0.170, 0.264, 0.382
+     - 0
+   * - sf_low_supply
+     - 0.169, 0.262, 0.379
+     - 0
+   * - fs_low_supply
+     - 0.173, 0.267, 0.386
+     - 0
+   * - ss_fast_passives
+     - 0.175, 0.271, 0.393
+     - 0
+   * - ff_slow_passives
+     - 0.175, 0.272, 0.396
+     - 0
+
+Every share lies within 30% of the unbounded line's 0.172, 0.268 and
+0.382, and the region case flags the isolated cell alone with the mode off
+and one cell of the pair alone at 11 in every placement. The neighbour
+and stability benches of the mode were not run at the crossings.

@@ -23,6 +23,9 @@ DACs, the comparators and the bias generator each drawn and extracted
 (capacitance only). The wires between the blocks are not drawn yet. Such
 figures are marked as extracted. Figures marked as model come from the
 real-number model fed with transistor-level parameters of the same run.
+The section Lateral excitation and the ports, slack and layout figures of
+the mode come from the signoff run of commit 295429d, which adds the mode.
+The README gives every row of that run, with the mode off as well.
 
 Ports
 -----
@@ -138,6 +141,8 @@ frozen. The network follows its inputs continuously, and the flag of the
 strongest input is high. With hyst_en high the holder keeps its flag until a
 challenger leads it by the hysteresis. With hyst_en low two inputs closer
 than the two-flag band (about 0.6%) both raise their flags.
+With ex_sel0 or ex_sel1 high the inputs are spread to their neighbours
+(see Lateral excitation). ex_sel must be 00 while cal is high.
 
 .. list-table::
    :header-rows: 1
@@ -667,7 +672,9 @@ load.
 .. image:: spreading_profile.png
 
 Spreading of a lone 20 nA input at cell 3, the current that reaches each
-v_i over the centre's, at the three settings and corners.
+v_i over the centre's, at the three settings and corners (excitation
+bench, extracted, the signoff run of commit 357af3a, whose circuit and
+benches are those of 295429d).
 
 With hysteresis off, an isolated input at 22 nA against two neighbouring
 inputs at 20 nA, the other five at 10 nA, flags the isolated cell alone
@@ -676,14 +683,16 @@ the isolated input at cell 0, 7, 3 and 4 (row excitation_region, 0 errors
 at every corner, extracted).
 
 With hysteresis on and the mode at 11, a holder at cell 3 (20 nA, the
-others at 10 nA) yields to its neighbour, cell 4, at a lead of 25.2 to
-28.8%, about the lead of the hysteresis with the mode off, and to the end
+others at 10 nA) yields to its neighbour, cell 4, at a lead of 25.3 to
+28.1%, about the lead of the hysteresis with the mode off, and to the end
 cell 7 at 42.1 to 43.8% (neighbour bench, extracted, over the three
 corners). In an even background a spread feedback helps a neighbour little,
 because the neighbour's own input reaches the holder as much as the
 holder's feedback reaches the neighbour. The end cell needs more because
-its ghost drains it. Cell 6, the second cell from the end, yields at 22.9
-to 25.8%, below the neighbour, because its ghost copies its own input.
+its ghost drains it. Cell 6, the second cell from the end, yields at 23.0
+to 25.6%, below the neighbour, because its ghost copies its own input, so
+a neighbour does not always need the smaller lead. This case is listed as
+unmet in signoff/pending.
 
 With the mode at 11 the loop peaking stays 0 dB with the others at 10 nA
 and dark, the winner at 20 and 40 nA, at every corner (row
@@ -695,8 +704,19 @@ Calibration always runs with the mode off, because jerwin_cal holds ex_sel
 at 00 until the clock after cal falls, and every locked row is measured
 with it off. The spreading does not narrow as the input grows, unlike the
 paper's diffusor, because lambda is a ratio of currents set by the bias
-generator. The mode adds the v_h line's 40 nA at 11, and the two ghost
-feeds draw 1.6 times the inputs of cells 1 and 6 at every setting.
+generator. The v_h line draws 25, 30 and 40 nA at 01, 10 and 11, and
+the two ghost feeds draw about 1.6 times the mirror copies of cells 1 and
+6 at every setting, so the supply current with every input at 20 nA is
+0.852 uA against 0.809 uA before the mode was added.
+
+The extracted lateral network slows the whole-circuit transient benches.
+Each diffusion node couples 0.9 fF to its comparator input, and with the
+feedback switch's overlap on fb_n this closes a capacitive loop around the
+comparator, which costs the simulator many more iterations. The function
+bench takes 9 to 12 minutes a corner at tt and ff_hot and more than 30 at
+ss_cold, where it took about 2.5, and
+the CI time stands in signoff/pending until the diffusion column is moved
+away from cmp.
 
 Network model
 -------------
@@ -791,8 +811,9 @@ Layout
 
 Each block is drawn by its own Magic script (layout/) from the kit's
 device generators and signed off alone: DRC clean, LVS matching, and one
-row on a bench of the block with a real neighbour. The figures come from
-the signoff runs of the same clean clone of commit 387854b.
+row on a bench of the block with a real neighbour. The figures of the WTA
+core and the bias generator come from the signoff runs of the clean clone
+of commit 295429d, the others from that of 387854b.
 
 .. list-table::
    :header-rows: 1
@@ -803,8 +824,8 @@ the signoff runs of the same clean clone of commit 387854b.
      - worst
    * - WTA core
      - 243 um by 185 um
-     - core_selection 8.8 us, with the bias generator and comparators
-     - 9.2 us (ss_cold)
+     - core_selection 9.1 us, with the bias generator and comparators
+     - 9.4 us (ss_cold)
    * - trim DAC
      - 60.3 um by 35.5 um
      - dac_lsb_drawn 2.006%
@@ -815,11 +836,11 @@ the signoff runs of the same clean clone of commit 387854b.
      - 0
    * - bias generator
      - 155 um by 99 um
-     - bias_ripple 0.21% (1 MHz), 0.04% (10 MHz)
-     - 0.22% (ss_cold, 1 MHz)
+     - bias_ripple 0.45% (1 MHz), 0.27% (10 MHz)
+     - 0.45% (ss_cold, 1 MHz)
 
-The core's largest v_i wiring is 13.4 fF (row core_vi_capacitance, at
-most 30 fF) and v_c carries 79.8 fF, down from 108.8 fF with the longer M1. The planted
+The core's largest v_i wiring is 13.1 fF (row core_vi_capacitance, at
+most 30 fF, with the lateral network drawn) and v_c carries 79.8 fF, down from 108.8 fF with the longer M1. The planted
 layout fault (a v_c strap cut short) fails the core's LVS.
 
 .. image:: wta_core_layout.png
@@ -856,4 +877,7 @@ The whole sign-off of ``make test``, as .ci/run runs it in a clean clone
 with an empty HOME, took 12 minutes and 75.1 CPU-minutes (user and
 system, .ci/run's own figure) on a machine with 8 cores, for commit
 387854b. The figure moves with the machine; the README compares it with
-the signed-off commit 193c83e on the same machine.
+the signed-off commit 193c83e on the same machine. With the drawn lateral
+mode the function bench alone takes 9 to 12 minutes a corner at tt and
+ff_hot and more than 30 at ss_cold, so that figure no longer holds (see
+Lateral excitation).

@@ -362,6 +362,13 @@ point. The drain strap of the feedback switch, which had carried v_i, now
 carries the diffusion node and runs along the fb_n gate line, so each
 diffusion node coupled 0.55 fF to its fb_n as well as 0.9 fF to its cmp.
 The two close a loop from cmp through the comparator and fb_n back to cmp.
-With the fb_n coupling scaled to a fifth in the extracted netlist the bench
-ran at its old speed, and extra capacitance on the diffusion node did not
-help. The strap is now routed away from the fb_n line.
+With the fb_n coupling scaled to a fifth in the extracted netlist the first
+millisecond of the bench ran at its old speed, and extra capacitance on
+the diffusion node did not help. The fb_n line now runs on m2 away from the diffusion track, and the
+crossings are screened, which brings each coupling to 0.10 fF. The first
+millisecond then runs at its old speed on the drawn core, but the whole bench
+still takes 9 to 12 minutes a corner at tt and ff_hot and more than 30 at ss_cold. With the 0.9 fF between
+each diffusion node and its cmp moved to vdd in the extracted netlist, one
+whole run at tt took 2.1 CPU-minutes, so that coupling must go as well,
+because the feedback switch's own overlap still joins fb_n to the node.
+This is not fixed yet, and the function bench is given 60 minutes a run.
