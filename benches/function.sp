@@ -38,8 +38,9 @@ bin7 in7 0 i = pwl(v(since), -1, 10n, 0, 10n, 1u, 20n, 580u, 20n, 581u, 24n, 620
 
 .control
 set num_threads=1
-* KLU in place of the default sparse solver: the same figures in less time
-option klu
+* The default sparse solver, not KLU: on the drawn core, where each diffusion
+* node couples to its cmp and fb_n, KLU had not finished in 20 minutes a run
+* that this solver ends in under 2 (doc/failures.rst).
 
 * The plain op of this netlist fails before gmin stepping finds it, and its
 * message would then be reported again for the stop below.

@@ -352,23 +352,25 @@ the mirror's own w = 6 um, l = 12 um copy in these models, so the ghost got
 3.3 copies and the isolated end cell still won. One quarter-area device now
 makes the 1.6 copies, which holds within 3% over tt, ss and ff.
 
-Capacitive loop around the comparator
--------------------------------------
+Capacitive loop around the comparator, and KLU
+----------------------------------------------
 
-On the first drawn core with the diffusors, the function bench took about
-eleven minutes at ff_hot and did not finish in thirty at tt, against two
-and a half before, with about five times the Newton iterations per time
-point. The drain strap of the feedback switch, which had carried v_i, now
-carries the diffusion node and runs along the fb_n gate line, so each
-diffusion node coupled 0.55 fF to its fb_n as well as 0.9 fF to its cmp.
-The two close a loop from cmp through the comparator and fb_n back to cmp.
-With the fb_n coupling scaled to a fifth in the extracted netlist the first
-millisecond of the bench ran at its old speed, and extra capacitance on
-the diffusion node did not help. The fb_n line now runs on m2 away from the diffusion track, and the
-crossings are screened, which brings each coupling to 0.10 fF. The first
-millisecond then runs at its old speed on the drawn core, but the whole bench
-still takes 9 to 12 minutes a corner at tt and ff_hot and more than 30 at ss_cold. With the 0.9 fF between
-each diffusion node and its cmp moved to vdd in the extracted netlist, one
-whole run at tt took 2.1 CPU-minutes, so that coupling must go as well,
-because the feedback switch's own overlap still joins fb_n to the node.
-This is not fixed yet, and the function bench is given 60 minutes a run.
+On the first drawn core with the diffusors, the function bench took 9 to 12
+minutes a corner at tt and ff_hot and did not finish in 60 at ss_cold,
+against two and a half before. The drain strap of the feedback switch,
+which had carried v_i, now carries the diffusion node, so each diffusion
+node coupled 0.55 fF to its fb_n and 0.9 fF to its cmp: a loop of
+capacitors from cmp through the comparator and fb_n back to cmp. The layout
+now keeps them apart. fb_n runs on m2 away from the diffusion track, with
+the crossings screened (0.10 fF), and the diffusion line climbs to the
+mirror drains outside the output mirror, runs over a vdd floor on m2 in
+the mirror row and drops to m2 under each cmp column (0.14 fF, from 0.9).
+That did not bring the time back. Runs of the tt function deck to 480 us
+after calibration, on a core extracted with 0.20 fF between each diffusion
+node and its cmp: with KLU, as extracted, not ended after 20 minutes; with
+those capacitors at a half, a quarter or 1e-21 F, not ended after 10;
+with them, or the fb_n ones, moved to vdd, 134 and 109 s; with the default
+sparse solver and every capacitor in place, 100 s. A capacitor of 1e-21 F
+changes no waveform, so the time went to KLU's solution of a matrix in
+which that loop stands, not to the circuit. The function bench now uses the
+default solver.

@@ -23,7 +23,7 @@ array set y {
     caln 107.4 c2a 108.2 c2b 109.0 c2c 109.8 t2 110.8
     m1d 112.8 m1 116.0 m1u 119.2 vc 117.275 t3 121.25
     va 122.4 vb 123.2 fb 124.0 vfb 124.8 pcas 125.6 zone 123.6
-    ps1 128.4 n1 132.4 dif 134.3 ps2 135.5
+    ps1 128.4 n1 132.4 dif 133.0 ps2 135.5
     cmp 138.6 d2 139.4 iwin 140.2 n2 141.0 feed 144.0 vh 147.6 mpd 148.1
     mp0 152.4 mp1 153.2 mp2 154.0 mp3 154.8 mp4 155.6 mp5 156.4
     n3 155.7 mp 163.4 n4 170.4 mpu 177.4 n5 184.4 top 185.3
@@ -154,18 +154,22 @@ proc draw_cell {k side} {
     net $y(c2b) [list $fb_sw] [list [lx 18.0]]
     net $y(c2c) [list $fbn_sw] [list $fbn_column]
     m4v [lx 4.81] $y(park) [expr {$side eq "a" ? $y(mp2) : $y(mp4)}]
-    m4v [lx 8.89] $y(c2a) [expr {$side eq "a" ? $y(mp2) : $y(mp5)}]
+    m4v [lx 8.89] $y(c2a) [expr {$side eq "a" ? $y(mp2) : $y(mp4)}]
     m4v [lx 17.0] $y(c2a) $y(d2)
     m4v [lx 18.0] $y(c2b) $y(fb)
     m4v $fbn_column $y(c2c) $y(top)
     m4v [lx 12.89] $y(cmp) $y(top)
     m4v [lindex $s1 0] $y(ps1) [expr {$side eq "a" ? $y(mp0) : $y(mp3)}]
 
-    # dif climbs beside p4 to the diffusor row, then on to the mirror drains
+    # dif climbs beside p4 to the diffusor row, then outside the output
+    # mirror on to the mirror drains, away from cmp; a vdd column stands
+    # between cmp and the mirror gate line
     m4v [lindex $dif 0] $y(ps1) $y(dif)
     via3 [lindex $dif 0] $y(dif)
-    m4v [lx 10.31] $y(dif) [expr {$side eq "a" ? $y(mp1) : $y(mp4)}]
-    via3 [lx 10.31] $y(dif)
+    m4v [lx 3.0] $y(dif) [expr {$side eq "a" ? $y(mp1) : $y(mp5)}]
+    via3 [lx 3.0] $y(dif)
+    m4v [lx 10.31] [expr {$y(cmp) + 0.4}] $y(mp4)
+    via1 [lx 10.31] $y(n2); stack [lx 10.31] $y(n2)
 
     set ::vi_ps $vi_ps
     set ::ports($c) [list $fbn_column [lx 12.89]]
@@ -203,7 +207,7 @@ proc draw_m1_rows {} {
     rect m1 [expr {20.25 - $::m1_length / 2.0 + 0.02}] [expr {$y(vc) - 0.115}] [expr {222.75 + $::m1_length / 2.0 - 0.02}] [expr {$y(vc) + 0.115}]
 }
 
-# dif line of the mirror rows, on m2 for 3 um under every fb_n column
+# dif line of the mirror rows, on m2 under every fb_n and cmp column
 proc dif_track {level points column} {
     set xs [link $level {*}$points]
     via3 $column $level
@@ -212,15 +216,17 @@ proc dif_track {level points column} {
     set to [tcl::mathfunc::max {*}$xs]
     set hops {}
     foreach c [array names ::ports] {
-        set x [lindex $::ports($c) 0]
-        if {$x > $from && $x < $to} {lappend hops $x}
+        foreach x $::ports($c) half {1.5 0.7} {
+            if {$x > $from && $x < $to} {lappend hops [list $x $half]}
+        }
     }
-    foreach x [lsort -real $hops] {
-        track $level [list $from [expr {$x - 1.5}]]
-        via2 [expr {$x - 1.5}] $level
-        via2 [expr {$x + 1.5}] $level
-        rect m2 [expr {$x - 1.5}] [expr {$level - 0.1}] [expr {$x + 1.5}] [expr {$level + 0.1}]
-        set from [expr {$x + 1.5}]
+    foreach hop [lsort -real -index 0 $hops] {
+        lassign $hop x half
+        track $level [list $from [expr {$x - $half}]]
+        via2 [expr {$x - $half}] $level
+        via2 [expr {$x + $half}] $level
+        rect m2 [expr {$x - $half}] [expr {$level - 0.1}] [expr {$x + $half}] [expr {$level + 0.1}]
+        set from [expr {$x + $half}]
     }
     track $level [list $from $to]
 }
@@ -268,13 +274,13 @@ proc draw_mirror_rows {} {
         set ga2 [pin mp.$k.9 B]
         set gb [pin mp.$k.7 B]
         net $y(mp0) [dict get $drains a1] [list [expr {$x0 + 7.11}]]
-        dif_track $y(mp1) [dict get $drains a2] [expr {$x0 + 10.31}]
+        dif_track $y(mp1) [dict get $drains a2] [expr {$x0 + 3.0}]
         net $y(mp2) [list $ga1 $ga2] [list [expr {$x0 + 8.89}]]
         net $y(mp2) [dict get $drains a5] [list [expr {$x0 + 4.81}]]
         net $y(mp3) [dict get $drains b1] [list [expr {$x0 + 54 - 7.11}]]
-        dif_track $y(mp4) [dict get $drains b2] [expr {$x0 + 54 - 10.31}]
+        dif_track $y(mp5) [dict get $drains b2] [expr {$x0 + 54 - 3.0}]
         net $y(mp4) [dict get $drains b5] [list [expr {$x0 + 54 - 4.81}]]
-        net $y(mp5) [list $gb] [list [expr {$x0 + 54 - 8.89}]]
+        net $y(mp4) [list $gb] [list [expr {$x0 + 54 - 8.89}]]
     }
 }
 
@@ -318,12 +324,11 @@ proc draw_core_devices {} {
 
 # Diffusor i sits halfway between the output cascodes of cells i - 1 and i,
 # at a group's edge or centre in the output mirror row. The dif lines run
-# below the row's pins and straps, away from cmp, and v_h runs over the
-# mirror's lower dummy row, clear of the digital lines. Both fb_n columns of
-# a group cross the dif row beside its centre diffusor, where the dif lines
-# drop to m2 under a vdd plate on m3. A dif line and its own fb_n close a
-# capacitive loop around the cell's comparator, which at 0.5 fF slowed the
-# whole-circuit transients many times over.
+# below the row's devices over a vdd floor on m2, which keeps them 0.14 fF
+# from cmp (0.9 fF without), and v_h runs over the mirror's lower dummy row,
+# clear of the digital lines. Both fb_n columns of a group cross the dif row
+# beside its centre diffusor, where the dif lines drop to m2 under a vdd
+# plate on m3 (0.10 fF to fb_n).
 proc draw_lateral {} {
     global y width
     for {set i 0} {$i < 9} {incr i} {
@@ -360,6 +365,11 @@ proc draw_lateral {} {
         via2 $hop $y(dif)
         track $y(dif) [list $far $hop]
         net_label dif$c m3 [expr {($far + $hop) / 2.0}] $y(dif)
+        set lo [expr {min($far, $hop) + 0.7}]; set hi [expr {max($far, $hop) - 0.7}]
+        rect m2 $lo [expr {$y(n1) - 0.1}] $hi [expr {$y(ps2) - 0.4}]
+        foreach x [list [expr {$lo + 0.3}] [expr {$hi - 0.3}]] {
+            m2v $x $y(n1) $y(dif); via1 $x $y(n1)
+        }
         rect m2 $hop [expr {$y(dif) - 0.1}] $near [expr {$y(dif) + 0.1}]
         set tie [expr {$column + 1.2 * $s}]
         via2 $tie [expr {$y(dif) - 0.8}]

@@ -32,24 +32,27 @@ proc cal::tool {name} {
     error "cal: $name not found"
 }
 
-proc cal::compile {workdir} {
-    variable root
+# an Icarus image of the sources, built once a session for each path
+proc cal::image {image sources {who cal}} {
     variable compiled
 
-    set workdir [file normalize $workdir]
-    set image [file join $workdir calibrate.vvp]
-    if {[info exists compiled($workdir)]} {
+    set image [file normalize $image]
+    if {[info exists compiled($image)]} {
         return $image
     }
-
-    file mkdir $workdir
+    file mkdir [file dirname $image]
     file delete -force $image
-    set sources [lmap file {rtl/jerwin_cal.sv model/jerwin_model.sv model/calibrate.sv} {file join $root $file}]
     if {[catch {exec [tool iverilog] -g2012 -o $image {*}$sources 2>@1} output]} {
-        error "cal: iverilog failed: $output"
+        error "$who: iverilog failed: $output"
     }
-    set compiled($workdir) 1
+    set compiled($image) 1
     return $image
+}
+
+proc cal::compile {workdir} {
+    variable root
+    set sources [lmap file {rtl/jerwin_cal.sv model/jerwin_model.sv model/calibrate.sv} {file join $root $file}]
+    return [image [file join $workdir calibrate.vvp] $sources]
 }
 
 # params: parameter files, a later one overriding an earlier one

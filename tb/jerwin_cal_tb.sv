@@ -312,18 +312,26 @@ module jerwin_cal_tb;
         close_case();
     endtask
 
+    // a whole calibration, with hyst_en and ex_sel low in every decision
+    // window and at every rising edge
+    task automatic calibrate_held();
+        while (running()) begin
+            step();
+            require(hyst_mid === 1'b0 && ex_mid === 2'b00,
+                $sformatf("clock %0d: hyst_en %b, ex_sel %b in the decision window during calibration",
+                          clocks, hyst_mid, ex_mid));
+            require(hyst_en === 1'b0 && ex_sel === 2'b00,
+                $sformatf("clock %0d: hyst_en %b, ex_sel %b at the rising edge, cal was %b",
+                          clocks, hyst_en, ex_sel, cal_before));
+        end
+    endtask
+
     // no hysteresis until the clock after cal falls
     task automatic hysteresis();
         open_case("hysteresis");
         start("moving");
         require(hyst_en === 1'b0, $sformatf("hyst_en %b after reset with hyst_req high", hyst_en));
-        while (running()) begin
-            step();
-            require(hyst_mid === 1'b0, $sformatf("clock %0d: hyst_en %b in the decision window during calibration",
-                                                 clocks, hyst_mid));
-            require(hyst_en === 1'b0, $sformatf("clock %0d: hyst_en %b at the rising edge, cal was %b",
-                                                clocks, hyst_en, cal_before));
-        end
+        calibrate_held();
         require(done === 1'b1 && cal === 1'b0, outcome());
 
         // the clock in which cal fell
@@ -500,13 +508,7 @@ module jerwin_cal_tb;
         ex_during_cal = 0;
         #1;
         require(ex_sel === 2'b00, $sformatf("ex_sel %b after reset with ex_req 11", ex_sel));
-        while (running()) begin
-            step();
-            require(ex_mid === 2'b00, $sformatf("clock %0d: ex_sel %b in the decision window during calibration",
-                                                clocks, ex_mid));
-            require(ex_sel === 2'b00, $sformatf("clock %0d: ex_sel %b at the rising edge, cal was %b",
-                                                clocks, ex_sel, cal_before));
-        end
+        calibrate_held();
         require(done === 1'b1 && cal === 1'b0, outcome());
         require(code === 32'h1111_1111, $sformatf("code %h after calibration with ex_req 11", code));
         excitation_handover(2'b11);
@@ -553,12 +555,7 @@ module jerwin_cal_tb;
 
         #(PERIOD / 4) rst_n = 1'b1;
         clear_history();
-        while (running()) begin
-            step();
-            require(ex_mid === 2'b00 && ex_sel === 2'b00,
-                $sformatf("clock %0d after the reset: ex_sel %b in the decision window, %b at the rising edge",
-                          clocks, ex_mid, ex_sel));
-        end
+        calibrate_held();
         require(done === 1'b1 && range_err === 1'b0 && stall_err === 1'b0, outcome());
         require(code === 32'h1111_1111, $sformatf("code %h after calibration following the reset", code));
         excitation_handover(2'b11);

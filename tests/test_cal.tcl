@@ -4,7 +4,6 @@ namespace eval cal_test {
     variable cases [file join $::root tests cases cal]
     variable scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] jerwin_cal_[pid]]
     variable workdir [file join $scratch model]
-    variable traced 0
 }
 
 proc cal_test::model {name {plusargs {}}} {
@@ -35,17 +34,9 @@ proc cal_test::expect {result clocks done range_err stall_err codes residual} {
 proc cal_test::trace {name} {
     variable cases
     variable scratch
-    variable traced
 
-    set image [file join $scratch cal_trace.vvp]
-    if {!$traced} {
-        file mkdir $scratch
-        set sources [list [file join $::root rtl jerwin_cal.sv] [file join $cases cal_trace_tb.sv]]
-        if {[catch {exec [cal::tool iverilog] -g2012 -o $image {*}$sources 2>@1} output]} {
-            error "trace: iverilog failed: $output"
-        }
-        set traced 1
-    }
+    set sources [list [file join $::root rtl jerwin_cal.sv] [file join $cases cal_trace_tb.sv]]
+    set image [cal::image [file join $scratch cal_trace.vvp] $sources trace]
 
     set steps [file join $cases $name.steps]
     if {[catch {exec [cal::tool vvp] -n $image +steps=$steps 2>@1} output]} {
@@ -127,11 +118,8 @@ proc cal_test::patched {name params} {
     if {[catch {exec [cal::tool patch] -s -o $model [file join $::root model jerwin_model.sv] $patch 2>@1} output]} {
         error "patch: $output"
     }
-    set image [file join $directory calibrate.vvp]
     set sources [list [file join $::root rtl jerwin_cal.sv] $model [file join $::root model calibrate.sv]]
-    if {[catch {exec [cal::tool iverilog] -g2012 -o $image {*}$sources 2>@1} output]} {
-        error "patched: iverilog failed: $output"
-    }
+    set image [cal::image [file join $directory calibrate.vvp] $sources patched]
     set files [join [list [file join $cases dynamics.params] [file join $cases $params.params]] ,]
     if {[catch {exec [cal::tool vvp] -n $image +params=$files 2>@1} output]} {
         error "cal: vvp failed: $output"

@@ -3,24 +3,15 @@ source [file join $root model cal_run.tcl]
 namespace eval model_test {
     variable cases [file join $::root tests cases model]
     variable scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] jerwin_model_[pid]]
-    variable compiled 0
 }
 
 # one settled network and its spread, as a dict
 proc model_test::spread {levels strength {params line}} {
     variable cases
     variable scratch
-    variable compiled
 
-    set image [file join $scratch spread.vvp]
-    if {!$compiled} {
-        file mkdir $scratch
-        set sources [list [file join $::root model jerwin_model.sv] [file join $cases spread_tb.sv]]
-        if {[catch {exec [cal::tool iverilog] -g2012 -o $image {*}$sources 2>@1} output]} {
-            error "spread: iverilog failed: $output"
-        }
-        set compiled 1
-    }
+    set sources [list [file join $::root model jerwin_model.sv] [file join $cases spread_tb.sv]]
+    set image [cal::image [file join $scratch spread.vvp] $sources spread]
     set files [join [lmap name $params {file join $cases $name.params}] ,]
     if {[catch {exec [cal::tool vvp] -n $image +params=$files +levels=[join $levels ,] +ex_sel=$strength 2>@1} output]} {
         error "spread: vvp failed: $output"
