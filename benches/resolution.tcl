@@ -78,10 +78,8 @@ proc pwl_source {cell} {
     return "iin$cell in$cell 0 dc $nominal pwl([join $points { }])"
 }
 
-# device under test and its sources, with or without the bench copies of
-# the reference sinks. The copies come last, so that the device under test
-# takes the same mismatch draws in both decks.
-proc netlist {copies} {
+# device under test and its sources
+proc netlist {} {
     global root env
     set text {}
     lappend text "jerwin resolution" \
@@ -97,35 +95,54 @@ proc netlist {copies} {
     for {set cell 0} {$cell < 8} {incr cell} {
         lappend text [pwl_source $cell]
     }
-    if {!$copies} {
-        return [join $text \n]
-    }
-
-    # bench copies of the reference sinks, drains held at the mirror diode level
-    lappend text "vhold hold 0 0.8"
-    for {set cell 0} {$cell < 8} {incr cell} {
-        lappend text "vsink$cell hold sink$cell 0"
-        set top sink$cell
-        for {set unit 1} {$unit <= 40} {incr unit} {
-            set bottom [expr {$unit == 40 ? 0 : "n_sink${cell}_$unit"}]
-            lappend text "xsink${cell}_$unit $top iref $bottom 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58"
-            set top $bottom
-        }
-    }
     return [join $text \n]
 }
 
-# The bench copies of the reference sinks get an ngspice session of their
-# own, and the rest of the run one without them, where an op is cheaper.
+# Bench copies of the reference sinks, in a deck of their own: gates at the
+# iref level of the whole circuit, drains held at the mirror diode level.
+# Apart from the circuit they spare each run a second reading of it and two
+# operating points of a larger deck. They take other mismatch draws than
+# they would beside the circuit, from the same distribution. Returns the
+# eight sink currents.
+proc sink_currents {v_ref v_hold} {
+    global dir env
+    set deck [file join $dir sinks.sp]
+    set handle [open $deck w]
+    puts $handle "jerwin resolution, reference sink copies"
+    puts $handle ".include $env(SIGNOFF_HEADER)"
+    puts $handle "vref iref 0 $v_ref"
+    puts $handle "vhold hold 0 $v_hold"
+    set names {}
+    for {set cell 0} {$cell < 8} {incr cell} {
+        puts $handle "vsink$cell hold sink$cell 0"
+        lappend names i(vsink$cell)
+        set top sink$cell
+        for {set unit 1} {$unit <= 40} {incr unit} {
+            set bottom [expr {$unit == 40 ? 0 : "n_sink${cell}_$unit"}]
+            puts $handle "xsink${cell}_$unit $top iref $bottom 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58"
+            set top $bottom
+        }
+    }
+    puts $handle ".control\nset num_threads=1\noption numdgt=12\nop\nprint [join $names { }]\n.endc\n.end"
+    close $handle
+    set lines [split [exec sh -c "cd '$dir' && exec ngspice -b sinks.sp 2>&1"] \n]
+    foreach line $lines {
+        if {[regexp -nocase $session::failures $line]} {
+            error "ngspice reported on the sink copies: $line"
+        }
+    }
+    lmap name $names {session::value $lines $name}
+}
+
 # Each op starts from zero, where Newton iteration on this netlist diverges:
 # the ideal input, ibias and iref current sources drive nodes that only off
 # devices hold, and v_i, v_c and the mirror gates swing to hundreds of volts.
 # noopiter skips those 100 futile iterations and goes straight to the gmin
 # stepping that finds every point, and KLU nearly halves an iteration. A
 # gmin factor of 4 in place of 10 took 12 to 21% fewer iterations.
-proc session_start {name copies} {
+proc session_start {name} {
     global dir
-    session::open $dir $name [netlist $copies]
+    session::open $dir $name [netlist]
     session::run "set wr_singlescale\nset wr_vecnames\noption numdgt=12\noption klu\noption noopiter\noption gminfactor=4"
 }
 
@@ -306,23 +323,18 @@ proc pin_loads {} {
     lmap cell {0 1 2 3 4 5 6 7} {format @rl_in%d\[i\] $cell}
 }
 
-# step 2: the reference sink copies, drains at the mirror diode level
-session_start sinks 1
+# step 2: the mirror gates and pin loads at the operating level, and the
+# reference sink copies with their drains at the first mirror diode's level
+session_start session
 set gates [mirror_gates]
 set loads [pin_loads]
-set lines [session::run "op\nprint [join $gates { }] [join $loads { }]"]
+set lines [session::run "op\nprint [join $gates { }] [join $loads { }] v(iref)"]
 set gate_normal [lmap name $gates {session::value $lines $name}]
 set diode_normal [lmap name $loads {expr {$nominal + [session::value $lines $name]}}]
-set lines [session::run "let vdiode = [lindex $gates 0]\nalter vhold dc = \$&vdiode\nop\nprint [join [lmap cell {0 1 2 3 4 5 6 7} {format i(vsink%d) $cell}] { }]"]
-set sinks {}
-for {set cell 0} {$cell < 8} {incr cell} {
-    lappend sinks [percent [session::value $lines i(vsink$cell)]]
-}
+set sinks [lmap current [sink_currents [session::value $lines v(iref)] [lindex $gate_normal 0]] {percent $current}]
 set sink_pp [expr {[tcl::mathfunc::max {*}$sinks] - [tcl::mathfunc::min {*}$sinks]}]
-session::close
 
 # Only the probed nodes are kept, which saves a quarter of the time of an op.
-session_start session 0
 set flags [lmap cell {0 1 2 3 4 5 6 7} {format v(flag%d) $cell}]
 session::run "save [join $flags { }] [join $gates { }] [core_net v_c] v(wta_rst) [join [lmap cell {0 1 2 3 4 5 6 7} {format {v(xdut.v_i%d) %s} $cell [dac_current $cell]}] { }]"
 

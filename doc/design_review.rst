@@ -203,8 +203,9 @@ covers it.
        now skips the direct iterations, uses KLU, saves only the probed
        nodes, reads each DAC bit's current at its switch in one operating
        point a cell with the mirror gain measured in the same run, and
-       runs the bench copies of the sinks in a session of their own. A run
-       takes about 2.2 CPU-minutes at tt in place of 18.
+       runs the bench copies of the sinks in a small deck of their own,
+       apart from the whole circuit. A run took about 2.2 CPU-minutes at
+       tt in place of 18.
      - the CI log's time and the CPU-minutes of each bench.
    * - 19
      - A holder at 30 nA whose input falls to 20 nA within 1 us, against a

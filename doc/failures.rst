@@ -372,5 +372,33 @@ those capacitors at a half, a quarter or 1e-21 F, not ended after 10;
 with them, or the fb_n ones, moved to vdd, 134 and 109 s; with the default
 sparse solver and every capacitor in place, 100 s. A capacitor of 1e-21 F
 changes no waveform, so the time went to KLU's solution of a matrix in
-which that loop stands, not to the circuit. The function bench now uses the
-default solver.
+which that loop stands, not to the circuit. KLU with a relative pivot
+threshold of 0.1 (option pivrel) ended the same run in 122 s, so its choice
+of pivots was the cause. The function bench now uses the default solver.
+The other benches keep KLU, which is two to three times faster on them, and
+a resolution run at tt, samples 1 and 2, took the same CPU time with the
+pivot threshold as without (200 and 196 s, side by side) and gave the same
+figures.
+
+CI time with the lateral mode drawn
+-----------------------------------
+
+With the mode drawn, the clean-clone CI of 6d5dbad took 116.0 and 118.2
+CPU-minutes against 176.8 and 161.9 for 193c83e on the same machine, one
+pair on each of two days: 65.6% and 73.0% against a budget of two thirds.
+The resolution bench, 45% of the whole, took about 1.5 times its time of
+387854b, and its operating points about 30% more Newton iterations. What
+was tried on it, side by side at tt on samples 1 and 2, whole process,
+medians of two pairs:
+
+- KLU with a relative pivot threshold of 0.1, as in the function deck:
+  the same CPU time and figures (200 against 196 s, one pair run
+  together).
+- The bench copies of the reference sinks, which had a session of their
+  own beside the whole circuit, in a small deck of their own: 0.95 of the
+  CPU time. Kept.
+- The v_h sink mirror's gate line v_exn, which floats near 0.13 V at 00
+  because its feed is off, held at vss by an nfet on ex_off: three
+  operating points of a copy of the deck took 1.2 s of analysis in place
+  of 2.6, but the whole bench took 1.03 of the CPU time of 6d5dbad, on
+  mismatch samples that the added device draws afresh. Not kept.
