@@ -18,14 +18,15 @@ the controller jerwin_cal, which is delivered as synthesisable
 SystemVerilog (rtl/jerwin_cal.sv) and runs on a 5 kHz clock.
 
 Unless a figure says otherwise, it comes from the signoff run of ``make
-test`` in a clean clone of commit 387854b, with the WTA core, the trim
-DACs, the comparators and the bias generator each drawn and extracted
-(capacitance only). The wires between the blocks are not drawn yet. Such
-figures are marked as extracted. Figures marked as model come from the
-real-number model fed with transistor-level parameters of the same run.
-The section Lateral excitation and the ports, slack and layout figures of
-the mode come from the signoff run of commit 295429d, which adds the mode.
-The README gives every row of that run, with the mode off as well.
+test`` in a clean clone of commit b1b7b82, in which every configuration
+ended in SIGNOFF PASS, with the WTA core, the trim DACs, the comparators
+and the bias generator each drawn and extracted (capacitance only). The
+wires between the blocks are not drawn yet. Such figures are marked as
+extracted. Figures marked as model come from the real-number model fed
+with transistor-level parameters of the same run. The sections Full
+transistor calibration, Offsets before and after trim, Hysteresis against
+the holder's level and Dynamics name older runs, from before the lateral
+mode was added; the README gives every row of the run of b1b7b82.
 
 Ports
 -----
@@ -185,13 +186,13 @@ corner where the row has samples.
      - limit
      - source
    * - challenger lead at which the holder yields
-     - 27.0 to 27.1%
-     - 26.6 to 27.6%
+     - 26.9 to 27.0%
+     - 26.5 to 28.3%
      - 10 to 40%
      - extracted
    * - selection time, 20 and 30 nA swapped
-     - 10.1 us
-     - 10.6 us (ss_cold)
+     - 10.2 to 10.4 us
+     - 10.8 us (ss_cold)
      - 20 us
      - extracted
    * - extra flag edges after a swap
@@ -210,13 +211,13 @@ corner where the row has samples.
      - 0
      - extracted
    * - lead needed after trim
-     - 1.43 to 2.48%
-     - 2.49% (ff_hot)
+     - 1.34 to 2.40%
+     - 2.40% (tt)
      - 4%
      - extracted
    * - lead needed untrimmed
-     - 6.70 to 10.19%
-     - 11.16% (ss_cold)
+     - 4.99 to 12.73%
+     - 13.99% (ss_cold)
      - 10%, stretch
      - extracted
    * - input-referred noise of a decision, sigma
@@ -230,58 +231,58 @@ corner where the row has samples.
      - 0
      - extracted
    * - winner current move, 50 mV ripple
-     - 1.02% (1 MHz), 0.39% (10 MHz)
-     - 1.15% (ff_hot, 1 MHz)
+     - 1.19% (1 MHz), 0.62% (10 MHz)
+     - 1.38% (ff_hot, 1 MHz)
      - 10%
      - extracted
    * - winner current move, 100 mV ripple
-     - 1.96% (1 MHz), 1.79% (10 MHz)
-     - 2.19% (ff_hot, 1 MHz)
+     - 2.27% (1 MHz), 2.10% (10 MHz)
+     - 2.63% (ff_hot, 1 MHz)
      - 10%, stretch
      - extracted
    * - start-up, supply at 90% to one correct flag
-     - 0.4 us
-     - 1.95 us (ss_cold)
+     - 0.94 us
+     - 2.82 us (ss_cold)
      - 100 us
      - extracted
    * - supply current, inputs at 20 nA
-     - 0.809 uA
+     - 0.852 uA
      - typical only
      - 2 uA
      - extracted
    * - calibration clocks
-     - 19 to 33
-     - 37 (ss_cold)
+     - 15 to 43
+     - 43 (tt)
      - 160
      - model
    * - residual spread after calibration
-     - 1.38 to 2.65%
-     - 2.65% (tt)
+     - 1.22 to 2.67%
+     - 2.67% (tt)
      - 3%
      - model
    * - mean LSB at the pin, per sample
-     - 1.89 to 2.05%
-     - 1.85 to 2.05%
+     - 1.95 to 2.06%
+     - 1.91 to 2.06%
      -
      - extracted
    * - worst code step error
      -
-     - 0.22 LSB (ss_cold)
+     - 0.18 LSB (ss_cold)
      -
      - extracted
    * - reference sink spread, peak to peak
-     - 0.16 to 0.34%
-     - 0.35% (ss_cold)
+     - 0.10 to 0.54%
+     - 0.56% (ss_cold)
      -
      - extracted
    * - calibration level over operating level
-     - 1.000 to 1.002
-     - 0.996 to 1.006
+     - 0.999 to 1.002
+     - 0.995 to 1.007
      -
      - extracted
    * - flags' fall after wta_rst rises
-     - 2.6 to 3.5 us
-     - 2.6 to 3.5 us
+     - 2.9 to 3.3 us
+     - 2.9 to 3.4 us
      -
      - extracted
    * - DAC LSB of the DAC alone, at the winner's v_i
@@ -295,8 +296,8 @@ corner where the row has samples.
      - 0
      - extracted comparator
    * - bias line current move alone, 50 mV ripple
-     - 0.21% (1 MHz)
-     - 0.22% (ss_cold, 1 MHz)
+     - 0.45% (1 MHz), 0.27% (10 MHz)
+     - 0.45% (ss_cold, 1 MHz)
      - 10%
      - extracted bias generator
 
@@ -313,8 +314,9 @@ in 40 us and then at 0.068% of the holder a microsecond up to 1.45, so the
 selection delay adds about half a percent to the yield figure. The ripple
 bench starts from the operating point, takes its reference from 1 us to
 5 us and then runs 20 us or 20 periods of ripple with a step limit of a
-tenth of the period. Rerun at tt and 10 MHz with limits of a 25th and a
-50th of the period it gave 0.54% and 0.48% against 0.39%.
+tenth of the period. On the blocks of commit 387854b, rerun at tt and
+10 MHz with limits of a 25th and a 50th of the period, it gave 0.54% and
+0.48% against 0.39% with a tenth.
 
 The LSB, sink spread, calibration level and flag fall come from each
 sample's resolution run. The core alone, with the bias generator and the
@@ -673,8 +675,9 @@ load.
 
 Spreading of a lone 20 nA input at cell 3, the current that reaches each
 v_i over the centre's, at the three settings and corners (excitation
-bench, extracted, the signoff run of commit 357af3a, whose circuit and
-benches are those of 295429d).
+bench, extracted, the signoff run of commit 357af3a; the run of b1b7b82,
+whose diffusion line is drawn apart from the comparator inputs, gives the
+shares of the table within 0.001).
 
 With hysteresis off, an isolated input at 22 nA against two neighbouring
 inputs at 20 nA, the other five at 10 nA, flags the isolated cell alone
@@ -684,13 +687,14 @@ at every corner, extracted).
 
 With hysteresis on and the mode at 11, a holder at cell 3 (20 nA, the
 others at 10 nA) yields to its neighbour, cell 4, at a lead of 25.3 to
-28.1%, about the lead of the hysteresis with the mode off, and to the end
-cell 7 at 42.1 to 43.8% (neighbour bench, extracted, over the three
+28.6%, about the lead of the hysteresis with the mode off, and to the end
+cell 7 at 42.2 to 43.9% (neighbour bench, extracted, over the three
 corners). In an even background a spread feedback helps a neighbour little,
 because the neighbour's own input reaches the holder as much as the
 holder's feedback reaches the neighbour. The end cell needs more because
 its ghost drains it. Cell 6, the second cell from the end, yields at 23.0
-to 25.6%, below the neighbour, because its ghost copies its own input, so
+to 24.9%, 2.3 to 3.6 points below the neighbour, because the ghost beyond
+cell 7 copies cell 6's own input, so
 a neighbour does not always need the smaller lead. This case is listed as
 unmet in signoff/pending.
 
@@ -709,14 +713,11 @@ the two ghost feeds draw about 1.6 times the mirror copies of cells 1 and
 6 at every setting, so the supply current with every input at 20 nA is
 0.852 uA against 0.809 uA before the mode was added.
 
-The extracted lateral network slows the whole-circuit transient benches.
-Each diffusion node couples 0.9 fF to its comparator input, and with the
-feedback switch's overlap on fb_n this closes a capacitive loop around the
-comparator, which costs the simulator many more iterations. The function
-bench takes 9 to 12 minutes a corner at tt and ff_hot and more than 30 at
-ss_cold, where it took about 2.5, and
-the CI time stands in signoff/pending until the diffusion column is moved
-away from cmp.
+The diffusion line is drawn apart from the comparator inputs: each
+diffusion node couples 0.14 fF to its cell's cmp and 0.10 fF to its fb_n,
+and 10.4 fF to vdd through the m2 floor under its track. That coupling to
+vdd is why the winner current moves a little more under supply ripple than
+before the mode (1.38% against 1.15% at worst with 50 mV).
 
 Network model
 -------------
@@ -744,8 +745,9 @@ circuit and on the model. model/typical.params holds the parameters at tt
 constants and thresholds while it measures each sample's offsets, DAC
 weights, sink errors, calibration level, band and flag fall.
 
-The parameters fitted at tt in the signoff run of ``make test`` in a clean
-clone of commit 387854b are these.
+The parameters fitted at tt in the signoff run of b1b7b82 are these.
+model/typical.params was written by ``make model-params`` on the blocks of
+commit 357af3a, and agrees with them within 0.7%.
 
 .. list-table::
    :header-rows: 1
@@ -760,14 +762,14 @@ clone of commit 387854b are these.
      - 0.576
      - two-flag band of the core, holder at 30 nA
    * - tau_share_us
-     - 3.23
-     - decision after a reset, 1.39 us to the trip
+     - 3.20
+     - decision after a reset, 1.38 us to the trip
    * - tau_fall_us
-     - 1.28
-     - old winner's output, down 7.92 us after the swap
+     - 1.24
+     - old winner's output, down 8.15 us after the swap
    * - takeover_fc
-     - 33.3
-     - new winner's output, up 7.97 us after the swap
+     - 35.0
+     - new winner's output, up 8.23 us after the swap
    * - thr_share
      - 0.351
      - comparator trip of 44.0 nA against a full output of 125.4 nA
@@ -778,18 +780,21 @@ clone of commit 387854b are these.
      - 1.64
      - comparator delays of 0.69 us up and 1.77 us down
    * - fb_na
-     - 5.23
-     - takeover of the challenger moved from 30.00 to 35.23 nA
+     - 5.18
+     - takeover of the challenger moved from 30.00 to 35.18 nA
    * - flag_fall_ns
-     - 2285
+     - 2284
      - core's fall at a reset and the comparator's fall
+   * - lambda_01, lambda_10, lambda_11
+     - 0.259, 0.519, 1.091
+     - first neighbour's share in the spreading bench, a1 + 1/a1 = 2 + 1/lambda
    * - DAC LSB
      - 2.014% of 20 nA
      - DAC current at code 15 (row dac_lsb, 1.8 to 2.2%)
 
 The tail measures 42.4 nA. On the selection stimulus the transistors change
-both flags 10.13 and 9.93 us after the two swaps, and the model 10.33 and
-10.32 us after them, so the model's selection time is 4.0% long (row
+both flags 10.41 and 10.22 us after the two swaps, and the model 10.57 us
+after each, so the model's selection time is 1.5% and 3.5% long (row
 model_agreement, at most 20%, with an aim of 10%). The planted fault with
 DAC units of half length, drawn and in the schematic, moves the fitted LSB
 out of the row dac_lsb, and the DAC's own row dac_lsb_drawn.
@@ -811,9 +816,8 @@ Layout
 
 Each block is drawn by its own Magic script (layout/) from the kit's
 device generators and signed off alone: DRC clean, LVS matching, and one
-row on a bench of the block with a real neighbour. The figures of the WTA
-core and the bias generator come from the signoff runs of the clean clone
-of commit 295429d, the others from that of 387854b.
+row on a bench of the block with a real neighbour. The figures come from
+the signoff runs of the clean clone of commit b1b7b82.
 
 .. list-table::
    :header-rows: 1
@@ -874,10 +878,8 @@ Verification time
 -----------------
 
 The whole sign-off of ``make test``, as .ci/run runs it in a clean clone
-with an empty HOME, took 12 minutes and 75.1 CPU-minutes (user and
+with an empty HOME, took 18 minutes and 113.5 CPU-minutes (user and
 system, .ci/run's own figure) on a machine with 8 cores, for commit
-387854b. The figure moves with the machine; the README compares it with
-the signed-off commit 193c83e on the same machine. With the drawn lateral
-mode the function bench alone takes 9 to 12 minutes a corner at tt and
-ff_hot and more than 30 at ss_cold, so that figure no longer holds (see
-Lateral excitation).
+b1b7b82. The figure moves with the machine. The README compares it with
+the signed-off commit 193c83e on the same machine, against which it misses
+its budget of two thirds.

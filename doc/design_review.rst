@@ -297,7 +297,11 @@ covers it.
        minutes on 8 cores. A resolution run still takes 48% of the
        signed-off one against the 40% planned, which stands in
        signoff/pending (resolution_run_time) with its three recorded
-       attempts.
+       attempts. With the lateral mode drawn the CI takes 65.6 to 73.3% of
+       193c83e in three pairs, past the budget of two thirds, with the
+       function bench on the default solver and three attempts on the
+       resolution bench recorded; it stands in signoff/pending
+       (ci_budget).
      - .ci/run prints its CPU-minutes; side-by-side runs of the resolution
        and ripple benches against the signed-off commit (README, CI time).
    * - 27

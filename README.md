@@ -34,43 +34,37 @@ stronger input.
 ## Results
 
 Every figure comes from the `signoff run` of `make test` in a clean clone of
-commit 357af3a (`bash .ci/run` with an empty HOME), whose circuits and
-benches are those of 295429d. The WTA core, the trim
-DACs, the comparators and the bias generator are each drawn and extracted
-(capacitance only), and the table marks this source as extracted. The wires
-between the blocks are not drawn yet. Typical is tt at 1.8 V and 27 C. The
-worst case is taken over tt, ss_cold (1.62 V, 0 C) and ff_hot (1.98 V,
-70 C), and over ten fixed-seed mismatch samples a corner where the row has
-samples. Model figures come from the real-number model fed with
-transistor-level parameters of the same run. In that run
-signoff/bias_gen.toml ended in SIGNOFF PASS, and signoff/jerwin.toml passed
-every item but one: the function bench at ss_cold did not finish within
-the 30 minutes that a run was then given, so it ended in SIGNOFF FAIL and
-the CI stopped there. 295429d gives the function bench 60 minutes a run.
-The core figures come from a SIGNOFF PASS run of signoff/wta_core.toml on
-the same layout, and the trim DAC and comparator rows, whose blocks did not
-change, from the run of 387854b.
+commit b1b7b82 (`bash .ci/run` with an empty HOME), in which all five
+configurations (jerwin, wta_core, trim_dac, winner_comp and bias_gen) ended
+in SIGNOFF PASS. The WTA core, the trim DACs, the comparators and the bias
+generator are each drawn and extracted (capacitance only), and the table
+marks this source as extracted. The wires between the blocks are not drawn
+yet. Typical is tt at 1.8 V and 27 C. The worst case is taken over tt,
+ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), and over ten fixed-seed
+mismatch samples a corner where the row has samples. Model figures come
+from the real-number model fed with transistor-level parameters of the
+same run.
 
 | row | limit | typical | worst | source | status |
 |---|---|---|---|---|---|
 | function errors, typical and every corner | 0 | 0 | 0 | extracted, logic in d_cosim | met |
 | wrong flags, 4% lead after trim | 0 | 0 (10 samples) | 0 | extracted | met |
-| lead needed after trim | at most 4% | 1.34 to 2.04% | 2.51% (ff_hot) | extracted | met |
-| lead needed after trim, stretch | at most 2% | 1.34 to 2.04% | 2.51% | extracted | missed, stretch |
+| lead needed after trim | at most 4% | 1.34 to 2.40% | 2.40% (tt) | extracted | met |
+| lead needed after trim, stretch | at most 2% | 1.34 to 2.40% | 2.40% | extracted | missed, stretch |
 | lead needed untrimmed, stretch | at most 10% | 4.99 to 12.73% | 13.99% (ss_cold) | extracted | missed, stretch |
 | input-referred noise of a decision, sigma | at most 0.5% | 0.18% | 0.18% (tt, ff_hot) | extracted, estimate from .noise | met |
-| calibration clocks | at most 160 | 15 to 44 | 47 (ss_cold) | model | met |
-| residual spread after calibration | at most 3% | 1.22 to 2.10% | 2.47% (ff_hot) | model | met |
+| calibration clocks | at most 160 | 15 to 43 | 43 (tt) | model | met |
+| residual spread after calibration | at most 3% | 1.22 to 2.67% | 2.67% (tt) | model | met |
 | calibration handover, one LSB raise | 0 errors | 0 | 0 | extracted | met |
-| hysteresis, challenger lead to yield | 10 to 40% | 26.8 to 27.4% | 26.5 to 28.0% | extracted | met |
-| selection time, 20 and 30 nA swapped | at most 20 us | 10.4 us | 10.8 us (ss_cold) | extracted | met |
+| hysteresis, challenger lead to yield | 10 to 40% | 26.9 to 27.0% | 26.5 to 28.3% | extracted | met |
+| selection time, 20 and 30 nA swapped | at most 20 us | 10.2 to 10.4 us | 10.8 us (ss_cold) | extracted | met |
 | extra flag edges after a swap | 0 | 0 | 0 | extracted | met |
 | loop peaking, winner at 20 and 40 nA, others 2% below and dark | at most 2.3 dB | 0 dB | 0 dB | extracted | met |
 | flag glitches, 50 mV ripple | 0 | 0 | 0 | extracted | met |
-| winner current move, 50 mV ripple | at most 10% | 1.02% (1 MHz), 0.59% (10 MHz) | 1.17% (ff_hot, 1 MHz) | extracted | met |
+| winner current move, 50 mV ripple | at most 10% | 1.19% (1 MHz), 0.62% (10 MHz) | 1.38% (ff_hot, 1 MHz) | extracted | met |
 | flag glitches, 100 mV ripple, stretch | 0 | 0 | 0 | extracted | met |
-| winner current move, 100 mV ripple, stretch | at most 10% | 1.91% (1 MHz), 1.93% (10 MHz) | 2.19% (ff_hot, 1 MHz) | extracted | met |
-| start-up, supply at 90% to one correct flag | at most 100 us | 0.94 us | 2.80 us (ss_cold) | extracted | met |
+| winner current move, 100 mV ripple, stretch | at most 10% | 2.27% (1 MHz), 2.10% (10 MHz) | 2.63% (ff_hot, 1 MHz) | extracted | met |
+| start-up, supply at 90% to one correct flag | at most 100 us | 0.94 us | 2.82 us (ss_cold) | extracted | met |
 | supply current, inputs at 20 nA | at most 2 uA | 0.852 uA | typical only | extracted | met |
 | model agreement, selection time | at most 20% | 3.47% | typical only | model against extracted | met |
 | DAC LSB fitted for the model | 1.8 to 2.2% | 2.014% | typical only | extracted DAC | met |
@@ -80,7 +74,7 @@ change, from the run of 387854b.
 | flow, setup slack, slow and fast, 5% derate | at least 0 | | 7.892 ns | OpenROAD, sky130hd | met |
 | flow, hold slack, slow and fast, 5% derate | at least 0 | | 0.182 ns (fast) | OpenROAD, sky130hd | met |
 | planted faults (DAC units, bias master, flag edge, v_h on the cascode line) | caught | | | | met |
-| core alone, selection time | at most 20 us | 9.1 us | 9.4 us (ss_cold) | extracted | met |
+| core alone, selection time | at most 20 us | 8.9 to 9.1 us | 9.4 us (ss_cold) | extracted | met |
 | core alone, largest C(v_i) wiring | at most 30 fF | 13.1 fF | 13.1 fF | extracted | met |
 | DAC alone, LSB at the winner's v_i | 1.8 to 2.2% | 2.006% | 1.961% (ss_cold) | extracted | met |
 | comparator alone, wrong flag or fb_n | 0 | 0 | 0 | extracted | met |
@@ -89,59 +83,60 @@ change, from the run of 387854b.
 | lateral excitation, region case at 00 and at 11, isolated input at cell 0, 7, 3 and 4 | 0 errors | 0 | 0 | extracted | met |
 | lateral excitation, first neighbour's share at 01, 10 and 11 | within 30% of 0.172, 0.268 and 0.382 | 0.176, 0.274, 0.397 | 0.175, 0.271, 0.393 to 0.397 | extracted | met |
 | lateral excitation at 11, loop peaking, others at 10 nA and dark | at most 2.3 dB | 0 dB | 0 dB | extracted | met |
-| lateral excitation at 11, lead to yield to the neighbour and to the end cell | both above 0, the neighbour's smaller | 27.9%, 43.1% | 25.3 to 28.1%, 42.1 to 43.8% | extracted | met |
-| lateral excitation at 11, lead to yield to cell 6, second from the end | above the neighbour's | 24.7% | 23.0 to 25.6% | extracted | missed, listed |
-| CI time against 193c83e on the same machine | at most two thirds | | | .ci/run | missed, listed |
+| lateral excitation at 11, lead to yield to the neighbour and to the end cell | both above 0, the neighbour's smaller | 28.3%, 43.2% | 25.3 to 28.6%, 42.2 to 43.9% | extracted | met |
+| lateral excitation at 11, lead to yield to cell 6, second from the end | above the neighbour's | 24.7% | 23.0 to 24.9% | extracted | missed, listed |
+| CI time against 193c83e on the same machine | at most two thirds | 65.6 to 73.3% | 73.3% (b1b7b82) | .ci/run | missed, listed |
 
 The two missed stretch rows stand in signoff/pending with their best
 figures, as do the second-cell handover case of the lateral mode and the
 CI time. The smaller M1 that damps the lone winner's loop widens the
 untrimmed offsets, well inside the trim range.
 
-.ci/run prints its own CPU time. With the drawn lateral mode the function
-bench takes 9 to 12 minutes a corner at tt and ff_hot and more than 30 at
-ss_cold, against about 2.5 before, because each diffusion node couples
-0.9 fF to its comparator input (doc/failures.rst, Capacitive loop around
-the comparator), so the CI misses its budget until that coupling is
-removed. Before the mode, on this machine's 8 cores, run one after
-the other on a quiet machine from clean clones with an empty HOME, the CI
-of 387854b took 12 minutes and 75.1 CPU-minutes (user and system), and the
-CI of the signed-off commit 193c83e took 21 minutes and 144.0
-CPU-minutes: 52% of the signed-off commit, within the budget of two thirds
-and of 35 minutes on 8 cores. An earlier pair on the same machine gave
-84.0 CPU-minutes for bb0daac against 141.5 (59%), and a run of 661dee3,
-whose benches are those of bb0daac, gave 93.0, so one figure moves by
-about a tenth from run to run. The ratio moves with the machine, so it
-holds for this one. The spans of the run folders, in minutes, give each
-bench's share; they are wall times of runs that share the cores, so a
+.ci/run prints its own CPU time. The budget is two thirds of the CPU
+time of the signed-off commit 193c83e on the same machine, and 35 minutes
+on 8 cores. It is missed. Each pair below ran on this machine's 8 cores
+from clean clones with an empty HOME, one CI after the other, and the
+figures are the user and system time of the whole .ci/run process.
+
+| commit | wall | CPU-minutes | 193c83e right after | ratio |
+|---|---|---|---|---|
+| 6d5dbad, first day | 19 min | 116.0 | 27 min, 176.8 | 65.6% |
+| 6d5dbad, second day | 19 min | 118.2 | 23 min, 161.9 | 73.0% |
+| b1b7b82 | 18 min | 113.5 | 24 min, 154.9 | 73.3% |
+
+Layout and extraction runs of one job at a time ran beside the last pair.
+Before the lateral mode the CI of 387854b took 75.1 CPU-minutes against
+144.0 (52%). The mode added the excitation, neighbour and second stability
+benches and a fault, and its extracted netlist made every resolution run
+about 1.4 times as long and every function run about 1.6 times. The
+function bench had to leave KLU (doc/failures.rst, Capacitive loop around
+the comparator, and KLU), and three attempts on the resolution bench are
+recorded in doc/failures.rst (CI time with the lateral mode drawn). The
+budget stands in signoff/pending. The spans of the run folders, in
+minutes, give each bench's share of the runs of b1b7b82 and of 193c83e in
+the last pair; they are wall times of runs that share the cores, so a
 bench's span grows with what runs beside it.
 
-| bench | runs | span, 387854b | span, 193c83e |
+| bench | runs | span, b1b7b82 | span, 193c83e |
 |---|---|---|---|
-| resolution | 30 | 34.7 | 70.5 |
-| ripple | 12 | 12.8 | 37.0 |
-| function | 3 | 7.1 | 9.1 |
-| stability | 12 (6 in 193c83e) | 2.2 | 3.1 |
-| startup | 3 | 2.0 | 3.4 |
-| flow | 1 | 2.0 | 2.2 |
-| hysteresis | 3 | 1.8 | 2.5 |
-| model | 1 | 1.7 | 1.9 |
-| handover | 3 | 1.6 | 2.0 |
-| selection | 3 | 1.4 | 2.6 |
-| core (wta_core.toml) | 3 | 1.0 | 5.0 |
-| noise | 3 | 0.5 | |
-| supply | 1 | 0.3 | 0.5 |
-| bias generator, DAC, comparator alone | 12 | 0.4 | |
-| logic | 1 | 0.1 | 0.1 |
-
-Side by side on the same machine, each command timed as a whole process
-in turn, median of two pairs, with the benches of bb0daac (387854b
-changes only the function bench): the resolution bench at tt on samples 1
-and 2 takes 161 CPU-seconds against 337 for 193c83e (48%, where the
-architecture's CI budget asks for 40%, so that limit stands in
-signoff/pending), and one ripple run at tt, 10 MHz and 50 mV takes 147
-against 365 (40%, within its 60%). The three planted faults of
-signoff/jerwin.toml took 113 s of wall time.
+| resolution | 30 | 48.5 | 89.3 |
+| ripple | 12 | 15.8 | 35.6 |
+| function | 3 | 11.2 | 10.3 |
+| stability | 24 (6 in 193c83e) | 6.6 | 3.0 |
+| neighbour | 3 | 4.0 | |
+| model | 1 | 3.5 | 2.0 |
+| selection | 3 | 2.5 | 2.7 |
+| flow | 1 | 2.5 | 2.4 |
+| hysteresis | 3 | 2.4 | 2.6 |
+| excitation | 3 | 2.4 | |
+| startup | 3 | 2.3 | 2.8 |
+| handover | 3 | 2.1 | 2.3 |
+| core (wta_core.toml) | 3 | 1.1 | 5.4 |
+| noise | 3 | 0.6 | |
+| supply | 1 | 0.4 | 0.3 |
+| bias generator, DAC, comparator alone | 12 | 0.7 | |
+| logic | 1 | 0.2 | 0.1 |
+| planted faults | 6 (4 in 193c83e) | 6.0 | 3.3 |
 
 ## Use
 
@@ -235,6 +230,7 @@ its two cells.
 | thr_low | digital in | vdd logic | lowers the flag threshold from a third of the tail to a tenth |
 | hyst_en | digital in | vdd logic | enables the excitatory feedback |
 | code0_0 to code7_3 | digital in | vdd logic | trim codes, bit 0 first |
+| ex_sel0, ex_sel1 | digital in | vdd logic | lateral excitation strength: 00 off, 01, 10 and 11 for lambda of about 0.25, 0.5 and 1 |
 
 ## Verification
 
