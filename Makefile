@@ -7,9 +7,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 function: tools layout
 	signoff sim signoff/jerwin.toml function --corner tt
 
-test: procedures layout signoff
+test: layout procedures signoff
 
-procedures: tools
+# the views test reads the macro's abstract
+procedures: tools layout
 	tclsh tests/run.tcl
 
 signoff: tools layout
@@ -44,7 +45,10 @@ excitation-crossings: tools layout
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := bias_gen wta_core trim_dac winner_comp
 
-layout: $(addprefix layout-,$(BLOCKS))
+layout: $(addprefix layout-,$(BLOCKS)) layout-jerwin
+
+# the macro reads the blocks' GDS
+layout-jerwin: $(addprefix layout-,$(BLOCKS))
 
 layout-%: tools
 	@test -f "$(MAGICRC)" || { echo "no magic setup for sky130A under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
@@ -54,7 +58,7 @@ layout-%: tools
 	@test -s build/layout/$*.gds
 
 layout-plot: layout
-	@for block in $(BLOCKS); do klayout -zz -rd block=$$block -r layout/plot.py || exit 1; done
+	@for block in $(BLOCKS) jerwin; do klayout -zz -rd block=$$block -r layout/plot.py || exit 1; done
 
 # full calibration on transistors at typical, nominal and with the mismatch
 # samples 1 and 2 of the resolution bench, because signoff draws no fewer than two

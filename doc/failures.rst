@@ -402,3 +402,17 @@ medians of two pairs:
   operating points of a copy of the deck took 1.2 s of analysis in place
   of 2.6, but the whole bench took 1.03 of the CPU time of 6d5dbad, on
   mismatch samples that the added device draws afresh. Not kept.
+
+Trim DACs of the macro too far from v_i
+---------------------------------------
+
+v_i sits at mid-height of the core, about 65 um below its top edge, under
+the cmp and fb_n columns. The first floorplan stood all eight DACs in one
+row on the core's top edge. They are wider than the cell pitch, so the
+outer DACs sat about 36 um aside, and the extracted C(v_i) of the macro
+reached 29.9 fF (cell 0) against 30 fF. The end cells' DACs now stand
+beside the core at the height of v_i, and only the six inner ones on the
+top edge, which gives 18.4 to 26.7 fF. The m5 run over the core still
+costs 8.5 to 8.7 fF a cell, so the inner cells' DAC and wire add 12.7 to
+13.9 fF against the 10 fF planned. On m4 the same run cost about 2 fF less
+but coupled about 1 fF each to cmp and fb_n, so it stays on m5.

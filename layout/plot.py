@@ -3,7 +3,7 @@ import klayout.lay as lay
 
 gds = f"build/layout/{block}.gds"
 png = f"doc/{block}_layout.png"
-shown = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (89, 44)}
+shown = {(64, 20), (65, 20), (65, 44), (66, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (89, 44)}
 
 view = lay.LayoutView()
 view.set_config("background-color", "#ffffff")
