@@ -18,15 +18,16 @@ the controller jerwin_cal, which is delivered as synthesisable
 SystemVerilog (rtl/jerwin_cal.sv) and runs on a 5 kHz clock.
 
 Unless a figure says otherwise, it comes from the signoff run of ``make
-test`` in a clean clone of commit b1b7b82, in which every configuration
+test`` in a clean clone of commit bb84345, in which every configuration
 ended in SIGNOFF PASS, with the WTA core, the trim DACs, the comparators
-and the bias generator each drawn and extracted (capacitance only). The
-wires between the blocks are not drawn yet. Such figures are marked as
-extracted. Figures marked as model come from the real-number model fed
+and the bias generator each drawn and extracted (capacitance only) and
+joined by the schematic top. Such figures are marked as extracted. The
+figures of the section Integration come from the assembled macro,
+extracted whole with the wires between the blocks. Figures marked as model come from the real-number model fed
 with transistor-level parameters of the same run. The sections Full
 transistor calibration, Offsets before and after trim, Hysteresis against
 the holder's level and Dynamics name older runs, from before the lateral
-mode was added; the README gives every row of the run of b1b7b82.
+mode was added; the README gives every row of the run of bb84345.
 
 Ports
 -----
@@ -675,7 +676,7 @@ load.
 
 Spreading of a lone 20 nA input at cell 3, the current that reaches each
 v_i over the centre's, at the three settings and corners (excitation
-bench, extracted, the signoff run of commit 357af3a; the run of b1b7b82,
+bench, extracted, the signoff run of commit 357af3a; the run of bb84345,
 whose diffusion line is drawn apart from the comparator inputs, gives the
 shares of the table within 0.001).
 
@@ -745,7 +746,7 @@ circuit and on the model. model/typical.params holds the parameters at tt
 constants and thresholds while it measures each sample's offsets, DAC
 weights, sink errors, calibration level, band and flag fall.
 
-The parameters fitted at tt in the signoff run of b1b7b82 are these.
+The parameters fitted at tt in the signoff run of bb84345 are these.
 model/typical.params was written by ``make model-params`` on the blocks of
 commit 357af3a, and agrees with them within 0.7%.
 
@@ -802,14 +803,154 @@ out of the row dac_lsb, and the DAC's own row dac_lsb_drawn.
 Limitations
 -----------
 
-Every block is drawn and extracted with capacitance only, but the macro
-that places them and draws the wires between them is not assembled yet, so
-the wire from each DAC to its v_i, the bias lines and the comparator inputs
-are not in any extraction. The DAC alone adds 1.55 fF of wiring to its v_i.
+Every block and the macro are extracted with capacitance only. The
+whole-circuit rows run on the four extracted blocks joined by the
+schematic top, and only the macro's selection row sees the wires between
+the blocks, which slow a decision by about 2.5 us. The six inner cells'
+DAC and its wire add 12.7 to 13.9 fF to v_i, more than the 10 fF planned
+(signoff/pending).
 
 The model's share follows the fitted takeover of a swap with the holder's
 feedback on, so the model's selection time is meant for the hysteresis case
 of the selection stimulus.
+
+Integration
+-----------
+
+jerwin is delivered as one hard macro of 479.0 um by 327.2 um (156,729
+um2), with every pin on its boundary. ``make layout`` builds the four
+blocks and the macro (build/layout/jerwin.gds) and writes the abstract
+build/layout/jerwin.lef with Magic's ``lef write -hide``, which covers all
+metal but the pins. rtl/jerwin.v is a Verilog black box with the same
+ports, vdd and vss included, for the chip's netlist, and
+spice/jerwin.spice is the netlist that the layout matches. Neither GDS nor
+LEF is kept in the repository.
+
+The core sits at the bottom of the macro and the bias generator at its
+left end. The sensor inputs enter on the bottom edge at the cell pitch, the
+flags, the codes and the other digital pins leave on the top edge, and vdd
+and vss are 2 um met4 straps at the right edge, reached from the bottom.
+Positions are pin centres in um from the macro's lower left corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - edge
+     - position
+   * - in0 to in7
+     - met4
+     - bottom
+     - x 187.64, 225.36, 241.64, 279.36, 295.64, 333.36, 349.64, 387.36
+   * - iref, ibias
+     - met4
+     - bottom
+     - x 158.40, 159.20
+   * - vss, vdd
+     - met4, 2 um wide
+     - bottom
+     - x 474.0, 478.0
+   * - iwin
+     - met5
+     - left
+     - y 140.2
+   * - flag0 to flag7
+     - met3
+     - top
+     - x 173.4, 215.1, 240.3, 267.1, 307.9, 334.7, 359.9, 401.6
+   * - code0_0 to code0_3
+     - met3
+     - top
+     - x 154.34, 152.14, 149.94, 147.74
+   * - code1_0 to code1_3
+     - met3
+     - top
+     - x 209.15, 208.45, 207.75, 207.05
+   * - code2_0 to code2_3
+     - met3
+     - top
+     - x 248.05, 247.35, 246.65, 245.95
+   * - code3_0 to code3_3
+     - met3
+     - top
+     - x 248.75, 249.45, 250.15, 250.85
+   * - code4_0 to code4_3
+     - met3
+     - top
+     - x 326.25, 325.55, 324.85, 324.15
+   * - code5_0 to code5_3
+     - met3
+     - top
+     - x 326.95, 327.65, 328.35, 329.05
+   * - code6_0 to code6_3
+     - met3
+     - top
+     - x 365.85, 366.55, 367.25, 367.95
+   * - code7_0 to code7_3
+     - met3
+     - top
+     - x 421.16, 423.36, 425.56, 427.76
+   * - thr_low, hyst_en
+     - met4
+     - top
+     - x 123.0, 124.6
+   * - ex_sel0, ex_sel1
+     - met2
+     - top
+     - x 91.9, 92.6
+   * - wta_rst
+     - met4
+     - top
+     - x 287.5
+   * - cal
+     - met4
+     - top
+     - x 471.6
+
+The chip must sink 20 nA from ibias and source into iref the current that
+the sensors draw through their mirrors at the operating level, pin loads
+included (21.4 nA for 20 nA sensors behind 1 GOhm, see Calibration level).
+rst_n of jerwin_cal must be released at least 2 ms after the supply
+reaches 90%, so that the DAC line has settled before the calibration
+trims against it. The digital pins take vdd levels from the readout logic
+on the same supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row of the macro
+     - typical
+     - worst
+     - limit
+   * - selection time, 20 and 30 nA swapped
+     - 12.6 to 12.8 us
+     - 13.3 us (ss_cold)
+     - 20 us
+   * - largest C(v_i) wiring, DAC and its wire included
+     - 26.7 fF
+     - 26.7 fF
+     - 30 fF
+   * - DRC, LVS, LEF
+     - clean, match, valid
+     -
+     -
+
+C(v_i) is the wiring capacitance of each v_i net in the extracted macro,
+coupling included. It is 18.4 to 26.7 fF over the eight cells against
+11.7 to 13.1 fF in the core alone. The junctions of the DAC's switch
+drains are in the device models. Each comparator input carries 34.9 to
+38.0 fF of wiring beside its integrating MIM, against about 27 fF in the
+core and one comparator alone. The macro's planted fault, the
+pins of bit 0 of cells 1 and 2 labelled on each other's code lines, fails
+its LVS.
+
+.. image:: jerwin_layout.png
+
+The macro: the core at the bottom with the reference sink stacks under its
+cells, the bias generator at the lower left, the end cells' DACs beside
+the core, the six inner DACs in a row on its top edge and the comparators
+standing above them.
 
 Layout
 ------
@@ -817,7 +958,7 @@ Layout
 Each block is drawn by its own Magic script (layout/) from the kit's
 device generators and signed off alone: DRC clean, LVS matching, and one
 row on a bench of the block with a real neighbour. The figures come from
-the signoff runs of the clean clone of commit b1b7b82.
+the signoff runs of the clean clone of commit bb84345.
 
 .. list-table::
    :header-rows: 1
@@ -842,6 +983,10 @@ the signoff runs of the clean clone of commit b1b7b82.
      - 155 um by 99 um
      - bias_ripple 0.45% (1 MHz), 0.27% (10 MHz)
      - 0.45% (ss_cold, 1 MHz)
+   * - macro
+     - 479.0 um by 327.2 um
+     - macro_selection 12.6 to 12.8 us, extracted whole
+     - 13.3 us (ss_cold)
 
 The core's largest v_i wiring is 13.1 fF (row core_vi_capacitance, at
 most 30 fF, with the lateral network drawn) and v_c carries 79.8 fF, down from 108.8 fF with the longer M1. The planted
@@ -880,6 +1025,7 @@ Verification time
 The whole sign-off of ``make test``, as .ci/run runs it in a clean clone
 with an empty HOME, took 18 minutes and 113.5 CPU-minutes (user and
 system, .ci/run's own figure) on a machine with 8 cores, for commit
-b1b7b82. The figure moves with the machine. The README compares it with
-the signed-off commit 193c83e on the same machine, against which it misses
-its budget of two thirds.
+b1b7b82, and 20 minutes and 115.7 CPU-minutes for bb84345, which adds the
+macro's configuration. The figure moves with the machine. The README
+compares it with the signed-off commit 193c83e on the same machine,
+against which it misses its budget of two thirds.

@@ -311,9 +311,12 @@ covers it.
      - moderate
      - The DAC's switches sit at its v_i end (1.55 fF of DAC wiring on v_i,
        extracted), and the selection time fell to 10.6 us at ss_cold with
-       the 40 nA tail. The macro's selection row will see the whole wire.
-     - dac bench (c_v_i_ff printed); signoff/pending, item jerwin_macro:
-       macro_selection and the macro's C(v_i) at every corner.
+       the 40 nA tail. The macro is assembled and extracted whole: its
+       C(v_i) is 18.4 to 26.7 fF and its selection time 12.2 to 13.3 us.
+       The inner cells' DAC and wire add 12.7 to 13.9 fF, more than the
+       10 fF planned, which stands in signoff/pending (macro_dac_wire).
+     - dac bench (c_v_i_ff printed); signoff/jerwin_macro.toml:
+       macro_selection and macro_vi_capacitance at every corner.
    * - 28
      - With the seven other inputs dark, the extracted circuit peaked 3.9
        to 8.9 dB and a 2% input step overshot 12 to 27% on v_c, at every

@@ -6,8 +6,9 @@ flag of the strongest of eight pixel-region currents of about 20 nA, and a
 per-cell trim DAC, set by a start-up calibration, cancels the mismatch that
 would otherwise limit the resolution. It runs from the 1.8 V rail of the
 readout logic. The WTA core, the trim DAC, the winner comparator and the
-bias generator are each drawn in Magic and signed off alone; the macro that
-assembles them is not drawn yet. A lateral excitation mode (pins ex_sel0 and
+bias generator are each drawn in Magic and signed off alone, and a top
+script assembles them into the macro, which is checked whole and simulated
+extracted with the wires between the blocks. A lateral excitation mode (pins ex_sel0 and
 ex_sel1) spreads each input to its neighbours through PMOS diffusors on the
 input side, so that a region of active inputs can win against a single
 stronger input.
@@ -31,15 +32,21 @@ stronger input.
  code[i][3:0] ──────► trim_dac ──────┘
 ```
 
+Everything in the diagram is the macro jerwin, 479.0 um by 327.2 um, with
+every port on its boundary: the sensor inputs on the bottom edge, the
+digital pins and the flags on the top edge.
+
 ## Results
 
 Every figure comes from the `signoff run` of `make test` in a clean clone of
-commit b1b7b82 (`bash .ci/run` with an empty HOME), in which all five
-configurations (jerwin, wta_core, trim_dac, winner_comp and bias_gen) ended
-in SIGNOFF PASS. The WTA core, the trim DACs, the comparators and the bias
-generator are each drawn and extracted (capacitance only), and the table
-marks this source as extracted. The wires between the blocks are not drawn
-yet. Typical is tt at 1.8 V and 27 C. The worst case is taken over tt,
+commit bb84345 (`bash .ci/run` with an empty HOME), in which all six
+configurations (jerwin, jerwin_macro, wta_core, trim_dac, winner_comp and
+bias_gen) ended in SIGNOFF PASS. The WTA core, the trim DACs, the
+comparators and the bias generator are each drawn and extracted
+(capacitance only), and the table marks this source as extracted. The
+whole-circuit rows simulate the four extracted blocks joined by the
+schematic top, and the macro rows the macro extracted whole, with the wires
+between the blocks. Typical is tt at 1.8 V and 27 C. The worst case is taken over tt,
 ss_cold (1.62 V, 0 C) and ff_hot (1.98 V, 70 C), and over ten fixed-seed
 mismatch samples a corner where the row has samples. Model figures come
 from the real-number model fed with transistor-level parameters of the
@@ -80,6 +87,10 @@ same run.
 | comparator alone, wrong flag or fb_n | 0 | 0 | 0 | extracted | met |
 | bias generator alone, line current move, 50 mV ripple | at most 10% | 0.45% (1 MHz), 0.27% (10 MHz) | 0.45% (ss_cold, 1 MHz) | extracted | met |
 | DRC and LVS of the four blocks, the core's layout fault, the DAC alone's fault | clean, match, caught | | | layout | met |
+| macro, selection time, 20 and 30 nA swapped | at most 20 us | 12.6 to 12.8 us | 13.3 us (ss_cold) | extracted macro | met |
+| macro, largest C(v_i) wiring with the DAC and its wire | at most 30 fF | 26.7 fF | 26.7 fF | extracted macro | met |
+| macro, DAC and its wire on v_i | at most 10 fF | 6.7 to 13.9 fF | 13.9 fF (cell 1) | extracted macro | missed, listed |
+| DRC and LVS of the macro, its LEF, its layout fault (code lines swapped) | clean, match, valid, caught | | | layout | met |
 | lateral excitation, region case at 00 and at 11, isolated input at cell 0, 7, 3 and 4 | 0 errors | 0 | 0 | extracted | met |
 | lateral excitation, first neighbour's share at 01, 10 and 11 | within 30% of 0.172, 0.268 and 0.382 | 0.176, 0.274, 0.397 | 0.175, 0.271, 0.393 to 0.397 | extracted | met |
 | lateral excitation at 11, loop peaking, others at 10 nA and dark | at most 2.3 dB | 0 dB | 0 dB | extracted | met |
@@ -88,8 +99,8 @@ same run.
 | CI time against 193c83e on the same machine | at most two thirds | 65.6 to 73.3% | 73.3% (b1b7b82) | .ci/run | missed, listed |
 
 The two missed stretch rows stand in signoff/pending with their best
-figures, as do the second-cell handover case of the lateral mode and the
-CI time. The smaller M1 that damps the lone winner's loop widens the
+figures, as do the second-cell handover case of the lateral mode, the
+DAC wire of the macro and the CI time. The smaller M1 that damps the lone winner's loop widens the
 untrimmed offsets, well inside the trim range.
 
 .ci/run prints its own CPU time. The budget is two thirds of the CPU
@@ -105,6 +116,10 @@ figures are the user and system time of the whole .ci/run process.
 | b1b7b82 | 18 min | 113.5 | 24 min, 154.9 | 73.3% |
 
 Layout and extraction runs of one job at a time ran beside the last pair.
+The CI of bb84345, which adds the macro's configuration (about 3 minutes
+of wall time, its selection bench 2.0 CPU-minutes of spans), took 20
+minutes and 115.7 CPU-minutes on a quiet machine, and was not run beside
+193c83e.
 Before the lateral mode the CI of 387854b took 75.1 CPU-minutes against
 144.0 (52%). The mode added the excitation, neighbour and second stability
 benches and a fault, and its extracted netlist made every resolution run
@@ -153,8 +168,8 @@ Records that CI does not run are make targets as well.
 
 | command | what it does |
 |---|---|
-| `make layout` | draws the WTA core, trim DAC, winner comparator and bias generator in Magic into build/layout/ (`make layout-NAME` draws one) |
-| `make layout-plot` | draws doc/NAME_layout.png of every block from those layouts |
+| `make layout` | draws the WTA core, trim DAC, winner comparator and bias generator in Magic into build/layout/ (`make layout-NAME` draws one), then the macro jerwin.gds and its LEF abstract jerwin.lef |
+| `make layout-plot` | draws doc/NAME_layout.png of every block and of the macro from those layouts |
 | `make hysteresis-levels` | hysteresis with the holder at 10, 20 and 40 nA, with ibias fixed and scaled |
 | `make crossings` | the shortest bench of each block at the crossings of the corner ranges (doc/crossings.rst) |
 | `make excitation-crossings` | the operating points of the lateral mode at the same crossings (doc/crossings.rst) |
@@ -182,6 +197,7 @@ PASS is signed off. gnuplot is needed only for `make plots`.
 | winner comparator | spice/winner_comp.spice, layout/winner_comp.tcl | 3x copy against a 40 nA sink (12 nA with thr_low) of 4 nA units on a 16 fF integrating capacitor, inverter chain to the flag, nand of flag and hyst_en for the feedback switch |
 | layout primitives | layout/primitives.tcl | rectangles, via stacks, devices and MIMs from the kit's generators, device pins and dummy rings, written-out wires, labelled ports, sourced by every block script |
 | top | spice/jerwin.spice | the blocks above, no devices of its own |
+| macro | layout/jerwin.tcl, rtl/jerwin.v | the blocks placed with every wire between them and the pins on the boundary, the LEF abstract, and a Verilog black box for the chip's netlist |
 | calibration logic | rtl/jerwin_cal.sv | reset and decide phases, winner from the falling-edge register, thr_low, stall_err, range_err, done after eight distinct winners, hyst_en and ex_sel only from the clock after cal falls |
 | network model | model/jerwin_model.sv | real-number model: mirror lag, trim DACs, softmax share with takeover charge, feedback, comparator lag and threshold, flag fall after wta_rst, lateral smoothing of the inputs and the feedback on a ten-node line |
 | logic flow | flow/ | ORFS configuration, SDC and run script for jerwin_cal on sky130hd |
@@ -202,12 +218,24 @@ stack beside them and the bypass MIMs over the array. The diffusors sit in
 the core's output-mirror row, each halfway between the output cascodes of
 its two cells.
 
+In the macro the core sits at the bottom with in0 to in7 on the bottom
+edge at the cell pitch, and the bias generator at its left end, so that
+every bias line runs the array once from there. The trim DACs of the six
+inner cells stand in a row on the core's top edge and take v_i straight up
+on m5. The end cells' DACs stand beside the core at the height of v_i. The
+comparators stand above the DAC row with their cmp ends down, and the
+flags, the codes and the other digital pins leave on the top edge. vdd and
+vss run as 2 um m4 straps at the right edge.
+
 | block | size | area |
 |---|---|---|
 | WTA core | 243 um by 185 um | 45,004 um2 |
 | trim DAC | 60.3 um by 35.5 um | 2,137 um2 |
 | winner comparator | 67.4 um by 10.8 um | 727 um2 |
 | bias generator | 155 um by 99 um | 15,254 um2 |
+| macro | 479.0 um by 327.2 um | 156,729 um2 |
+
+![jerwin macro layout](doc/jerwin_layout.png)
 
 ![WTA core layout](doc/wta_core_layout.png)
 
@@ -285,13 +313,20 @@ The logic bench (tb/) is a self-checking SystemVerilog testbench of
 jerwin_cal around the model, with a reset test of jerwin_cal alone from
 power-up with unknown inputs. The flow bench (flow/) takes jerwin_cal
 through the stock OpenROAD flow on sky130hd and judges the routed block at
-the slow and fast corners with a 5% derate. Four planted faults, each a
-patch applied to a copy, must each fail its row: a DAC whose units are 10 um
+the slow and fast corners with a 5% derate. Four planted faults of the whole
+circuit, each a patch applied to a copy, must each fail its row: a DAC whose units are 10 um
 long in the schematic and the layout (dac_lsb, a fitted parameter of the
 model, and dac_lsb_drawn of the DAC alone), a bias master that keeps two of
 its four units in the schematic and draws the other two as dummies
 (hysteresis), flags sampled on the wrong clock edge (logic_bench) and a v_c
-strap cut short in the layout (LVS of the core).
+strap cut short in the layout (LVS of the core). signoff/jerwin_macro.toml
+takes the assembled macro through DRC, LVS against spice/jerwin.spice, the
+LEF check and extraction, and runs the selection bench on the macro
+extracted whole at every corner (macro_selection), with the largest C(v_i)
+of the macro printed and held at 30 fF. Its planted fault labels the pins
+of bit 0 of cells 1 and 2 on each other's code lines, which LVS of the
+macro must catch. tests/test_views.tcl checks that rtl/jerwin.v, the LEF
+and spice/jerwin.spice list the same ports with the same directions.
 
 doc/design_review.rst holds the review of the plan, of the first circuit
 and of the plan for the complete macro, with the test or run that covers
