@@ -1025,7 +1025,7 @@ Verification time
 The whole sign-off of ``make test``, as .ci/run runs it in a clean clone
 with an empty HOME, took 18 minutes and 113.5 CPU-minutes (user and
 system, .ci/run's own figure) on a machine with 8 cores, for commit
-b1b7b82, and 20 minutes and 115.7 CPU-minutes for bb84345, which adds the
+b1b7b82, and 21 minutes and 120.0 CPU-minutes for 84e5f12, with the
 macro's configuration. The figure moves with the machine. The README
 compares it with the signed-off commit 193c83e on the same machine,
 against which it misses its budget of two thirds.

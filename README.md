@@ -96,7 +96,7 @@ same run.
 | lateral excitation at 11, loop peaking, others at 10 nA and dark | at most 2.3 dB | 0 dB | 0 dB | extracted | met |
 | lateral excitation at 11, lead to yield to the neighbour and to the end cell | both above 0, the neighbour's smaller | 28.3%, 43.2% | 25.3 to 28.6%, 42.2 to 43.9% | extracted | met |
 | lateral excitation at 11, lead to yield to cell 6, second from the end | above the neighbour's | 24.7% | 23.0 to 24.9% | extracted | missed, listed |
-| CI time against 193c83e on the same machine | at most two thirds | 65.6 to 73.3% | 73.3% (b1b7b82) | .ci/run | missed, listed |
+| CI time against 193c83e on the same machine | at most two thirds | 65.6 to 75.8% | 75.8% (84e5f12, with the macro) | .ci/run | missed, listed |
 
 The two missed stretch rows stand in signoff/pending with their best
 figures, as do the second-cell handover case of the lateral mode, the
@@ -114,12 +114,13 @@ figures are the user and system time of the whole .ci/run process.
 | 6d5dbad, first day | 19 min | 116.0 | 27 min, 176.8 | 65.6% |
 | 6d5dbad, second day | 19 min | 118.2 | 23 min, 161.9 | 73.0% |
 | b1b7b82 | 18 min | 113.5 | 24 min, 154.9 | 73.3% |
+| 84e5f12, with the macro | 21 min | 120.0 | 23 min, 158.4 | 75.8% |
 
-Layout and extraction runs of one job at a time ran beside the last pair.
-The CI of bb84345, which adds the macro's configuration (about 3 minutes
-of wall time, its selection bench 2.0 CPU-minutes of spans), took 20
-minutes and 115.7 CPU-minutes on a quiet machine, and was not run beside
-193c83e.
+Layout and extraction runs of one job at a time ran beside the pair of
+b1b7b82. The macro's configuration adds about 3 minutes of wall time, its
+selection bench 2.0 CPU-minutes of spans; 84e5f12 changes only
+signoff/pending from bb84345, whose CI took 20 minutes and 115.7
+CPU-minutes.
 Before the lateral mode the CI of 387854b took 75.1 CPU-minutes against
 144.0 (52%). The mode added the excitation, neighbour and second stability
 benches and a fault, and its extracted netlist made every resolution run
