@@ -298,7 +298,8 @@ covers it.
        signed-off one against the 40% planned, which stands in
        signoff/pending (resolution_run_time) with its three recorded
        attempts. With the lateral mode drawn the CI takes 65.6 to 73.3% of
-       193c83e in three pairs, past the budget of two thirds, with the
+       193c83e in three pairs, and 75.8% with the macro's configuration
+       added, past the budget of two thirds, with the
        function bench on the default solver and three attempts on the
        resolution bench recorded; it stands in signoff/pending
        (ci_budget).
