@@ -157,8 +157,9 @@ bench's span grows with what runs beside it.
 ## Use
 
 Two commands do all the set-up and work on a machine with the tools below.
-Both draw the four blocks first, because every bench simulates their
-extracted netlists.
+Both draw the four blocks and the macro first, because every bench
+simulates their extracted netlists and the views test reads the macro's
+LEF.
 
 | command | what it does |
 |---|---|
