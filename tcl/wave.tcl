@@ -28,18 +28,24 @@ proc wave::number {text} {
     return $value
 }
 
-proc wave::read {path} {
+# whole text of a file that must exist and be readable
+proc wave::text {path {what file}} {
     if {![file exists $path]} {
-        return -code error "wave file $path does not exist"
+        return -code error "$what $path does not exist"
     }
     if {![file isfile $path]} {
-        return -code error "wave file $path is not a file"
+        return -code error "$what $path is not a file"
     }
     if {[catch {open $path r} channel]} {
-        return -code error "wave file $path cannot be read: $channel"
+        return -code error "$what $path cannot be read: $channel"
     }
     set text [::read $channel]
     close $channel
+    return $text
+}
+
+proc wave::read {path} {
+    set text [wave::text $path "wave file"]
 
     set names {}
     set rows 0

@@ -6,23 +6,8 @@ namespace eval test_views {
     variable supplies {vdd POWER vss GROUND}
 }
 
-proc test_views::text {path} {
-    if {![file exists $path]} {
-        return -code error "$path does not exist"
-    }
-    if {![file isfile $path]} {
-        return -code error "$path is not a file"
-    }
-    if {[catch {open $path r} channel]} {
-        return -code error "$path cannot be read: $channel"
-    }
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 proc test_views::read_view {parser path} {
-    $parser [text $path] $path
+    $parser [wave::text $path] $path
 }
 
 # ports of .subckt jerwin in order, continuation lines joined
@@ -331,7 +316,7 @@ proc test_views::uses {pins wanted} {
 # made-up views
 proc test_views::small {kind} {
     variable cases
-    text [file join $cases small.$kind]
+    wave::text [file join $cases small.$kind]
 }
 
 proc test_views::agree {spice blackbox lef} {

@@ -157,9 +157,9 @@ bench's span grows with what runs beside it.
 ## Use
 
 Two commands do all the set-up and work on a machine with the tools below.
-Both draw the four blocks and the macro first, because every bench
-simulates their extracted netlists and the views test reads the macro's
-LEF.
+Both draw the four blocks first, because every bench simulates their
+extracted netlists, and `make test` the macro as well, whose LEF the views
+test reads and whose configuration signs it off.
 
 | command | what it does |
 |---|---|
