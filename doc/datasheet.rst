@@ -793,12 +793,15 @@ commit 357af3a, and agrees with them within 0.7%.
      - 2.014% of 20 nA
      - DAC current at code 15 (row dac_lsb, 1.8 to 2.2%)
 
-The tail measures 42.4 nA. On the selection stimulus the transistors change
-both flags 10.41 and 10.22 us after the two swaps, and the model 10.57 us
-after each, so the model's selection time is 1.5% and 3.5% long (row
-model_agreement, at most 20%, with an aim of 10%). The planted fault with
-DAC units of half length, drawn and in the schematic, moves the fitted LSB
-out of the row dac_lsb, and the DAC's own row dac_lsb_drawn.
+The tail measures 42.4 nA. On the selection stimulus the four extracted
+blocks joined by the schematic top change both flags 10.41 and 10.22 us
+after the two swaps, and the model 10.57 us after each, so the model's
+selection time is 1.5% and 3.5% long (row model_agreement, at most 20%,
+with an aim of 10%). The assembled macro takes 12.6 to 12.8 us on the same
+stimulus, because its wires slow a decision (Limitations), so against the
+macro the model is 16 to 17% fast. The planted fault with DAC units of half
+length, drawn and in the schematic, moves the fitted LSB out of the row
+dac_lsb, and the DAC's own row dac_lsb_drawn.
 
 Limitations
 -----------

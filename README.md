@@ -73,7 +73,7 @@ same run.
 | winner current move, 100 mV ripple, stretch | at most 10% | 2.27% (1 MHz), 2.10% (10 MHz) | 2.63% (ff_hot, 1 MHz) | extracted | met |
 | start-up, supply at 90% to one correct flag | at most 100 us | 0.94 us | 2.82 us (ss_cold) | extracted | met |
 | supply current, inputs at 20 nA | at most 2 uA | 0.852 uA | typical only | extracted | met |
-| model agreement, selection time | at most 20% | 3.47% | typical only | model against extracted | met |
+| model agreement, selection time | at most 20% | 3.47% | typical only | model against the four extracted blocks joined by the schematic top | met |
 | DAC LSB fitted for the model | 1.8 to 2.2% | 2.014% | typical only | extracted DAC | met |
 | logic bench, failed checks | 0 | 0 | no corner | logic around the model | met |
 | reset test, unknown outputs | 0 | 0 | no corner | logic | met |
