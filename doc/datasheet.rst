@@ -797,11 +797,11 @@ The tail measures 42.4 nA. On the selection stimulus the four extracted
 blocks joined by the schematic top change both flags 10.41 and 10.22 us
 after the two swaps, and the model 10.57 us after each, so the model's
 selection time is 1.5% and 3.5% long (row model_agreement, at most 20%,
-with an aim of 10%). The assembled macro takes 12.6 to 12.8 us on the same
-stimulus, because its wires slow a decision (Limitations), so against the
-macro the model is 16.2% and 17.5% fast. The planted fault with DAC units
-of half length, drawn and in the schematic, moves the fitted LSB out of the
-row dac_lsb, and the DAC's own row dac_lsb_drawn.
+with an aim of 10%). The assembled macro changes them 12.8 and 12.6 us
+after the same two swaps, because its wires slow a decision (Limitations),
+so against the macro the model is 17.5% and 16.2% fast. The planted fault
+with DAC units of half length, drawn and in the schematic, moves the fitted
+LSB out of the row dac_lsb, and the DAC's own row dac_lsb_drawn.
 
 Limitations
 -----------
