@@ -96,7 +96,7 @@ same run.
 | lateral excitation at 11, loop peaking, others at 10 nA and dark | at most 2.3 dB | 0 dB | 0 dB | extracted | met |
 | lateral excitation at 11, lead to yield to the neighbour and to the end cell | both above 0, the neighbour's smaller | 28.3%, 43.2% | 25.3 to 28.6%, 42.2 to 43.9% | extracted | met |
 | lateral excitation at 11, lead to yield to cell 6, second from the end | above the neighbour's | 24.7% | 23.0 to 24.9% | extracted | missed, listed |
-| CI time against 193c83e on the same machine | at most two thirds | 65.6 to 75.8% | 75.8% (84e5f12, with the macro) | .ci/run | missed, listed |
+| CI time against 193c83e on the same machine | at most two thirds | 65.2 to 75.8% | 75.8% (84e5f12, with the macro) | .ci/run | missed, listed |
 
 The two missed stretch rows stand in signoff/pending with their best
 figures, as do the second-cell handover case of the lateral mode, the
@@ -105,16 +105,19 @@ untrimmed offsets, well inside the trim range.
 
 .ci/run prints its own CPU time. The budget is two thirds of the CPU
 time of the signed-off commit 193c83e on the same machine, and 35 minutes
-on 8 cores. It is missed. Each pair below ran on this machine's 8 cores
-from clean clones with an empty HOME, one CI after the other, and the
-figures are the user and system time of the whole .ci/run process.
+on 8 cores. It is met in two of the five pairs below and missed in three.
+Each pair ran on this machine's 8 cores from clean clones with an empty
+HOME, one CI after the other, and the figures are the user and system time
+of the whole .ci/run process. In the pair of ac176a9, 193c83e ran first,
+and both ran slower than in the earlier pairs.
 
-| commit | wall | CPU-minutes | 193c83e right after | ratio |
+| commit | wall | CPU-minutes | 193c83e in the pair | ratio |
 |---|---|---|---|---|
 | 6d5dbad, first day | 19 min | 116.0 | 27 min, 176.8 | 65.6% |
 | 6d5dbad, second day | 19 min | 118.2 | 23 min, 161.9 | 73.0% |
 | b1b7b82 | 18 min | 113.5 | 24 min, 154.9 | 73.3% |
 | 84e5f12, with the macro | 21 min | 120.0 | 23 min, 158.4 | 75.8% |
+| ac176a9, with the macro | 32 min | 172.4 | 39 min, 264.3 | 65.2% |
 
 Layout and extraction runs of one job at a time ran beside the pair of
 b1b7b82. The macro's configuration adds about 3 minutes of wall time, its
